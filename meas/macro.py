@@ -1,0 +1,83 @@
+"""Post step of the macro bench: errors, access_ns, read_energy_pj and review checks.
+
+Reads $SIGNOFF_DIR/macro.txt (written by bench/macro.sp) and judges it against
+meas/pattern.py's macro():
+
+    errors          wrong dout bits over the 16 reads (a bit off both rails is wrong)
+    access_ns       clock 50 % at the pin to the last dout within 10 % of its rail, worst
+                    read; printed only when every read is right
+    read_energy_pj  mean energy a read cycle draws from the macro's vdd, less the idle
+                    current (taken before the first clock edge) over the cycle
+    r1_sae_early    reads whose sae fell before dout settled, or that fired sae not once
+    r2_wl_pulse_errors  cycles whose word lines did not rise exactly once, in the row
+                    addressed (none in an idle cycle)
+    r3_write_disturb    dout bits that left their rail during a write
+
+Exits non-zero, printing nothing, when the waveform is missing or cannot be read.
+"""
+
+import sys
+
+from meas import pattern as P
+from meas.access import settle_time
+from meas.cycles import (energy_per_cycle, read_errors, sae_early, supply, wl_pulse_errors,
+                         windows, write_disturb)
+from meas.wave import WaveError, env_path, read_wrdata
+
+BITS = 16
+
+
+def judge(w, cycles):
+    t, clk = w["time"], w["v(clk)"]
+    vdd = supply(clk)
+    douts = [w[f"v(dout{i})"] for i in range(BITS)]
+    wls = [w[f"v(xdut.wl{r})"] for r in range(16)]
+    wins = windows(t, clk, vdd, len(cycles))
+    out = {"errors": read_errors(t, douts, wins, cycles, vdd)}
+
+    reads = [n for n, c in enumerate(cycles) if c.op == "R"]
+    settle = {}
+    if out["errors"] == 0:
+        worst = 0.0
+        for n in reads:
+            s, e = wins[n]
+            last = max(settle_time(t, v, s, e - 0.05e-9, vdd) for v in douts)
+            settle[n] = last
+            worst = max(worst, last - s)
+        out["access_ns"] = worst * 1e9
+
+    # idle current: the mean over the 2 ns before the first clock edge
+    t0 = wins[0][0]
+    sel = (t > t0 - 2.5e-9) & (t < t0 - 0.5e-9)
+    if sel.sum() < 2:
+        raise WaveError("too few points before the first clock edge for the idle current")
+    i_idle = float(w["i(Vdd)"][sel].mean())
+    e = [energy_per_cycle(t, w["i(Vdd)"], vdd, *wins[n], i_idle) for n in reads]
+    out["read_energy_pj"] = sum(e) / len(e) * 1e12
+
+    if settle:
+        out["r1_sae_early"] = sae_early(t, w["v(xdut.sae)"], settle, wins, vdd)
+    out["r2_wl_pulse_errors"] = wl_pulse_errors(t, wls, wins, cycles, vdd)
+    out["r3_write_disturb"] = write_disturb(t, douts, wins, cycles, vdd)
+    return out
+
+
+def main():
+    cycles = P.macro().cycles
+    need = ["time", "v(clk)", "i(Vdd)", "v(xdut.sae)"] + [f"v(dout{i})" for i in range(BITS)]
+    need += [f"v(xdut.wl{r})" for r in range(16)]
+    try:
+        w = read_wrdata(env_path("macro.txt"), need=need)
+        out = judge(w, cycles)
+    except WaveError as e:
+        print(f"ERROR: macro post: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    if "access_ns" not in out:
+        print("note: access_ns not printed: a read returned a wrong bit", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

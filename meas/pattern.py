@@ -1,0 +1,112 @@
+"""The cycle sequences that the benches drive, and what each read must return.
+
+One place for them: bench/gen_decks.py writes the PWL stimuli of the decks from these
+lists, and the post scripts (meas/macro.py) judge the waveforms against the same lists.
+
+Timing: the clock's first rising edge at T_FIRST, then one edge a period, 50 % duty.
+Inputs for a cycle change 40 % of a period before its rising edge (one nanosecond
+after the previous falling edge at 10 ns, as the self-test launches them on the falling
+edge). The macro bench runs at the plan's 10 ns; the split bench, which only reads,
+at the 5 ns goal period, so that its 100 runs stay short.
+"""
+
+from dataclasses import dataclass, field
+
+T = 10e-9          # clock period of the macro and sae_pin benches
+T_SPLIT = 5e-9     # clock period of the split bench (reads only)
+T_FIRST = 3e-9     # first rising edge; the circuit settles from its operating point before it
+SETUP_SHARE = 0.4  # inputs change this share of a period before the rising edge
+EDGE = 100e-12     # PWL edge into the kit buffers, which sharpen it
+
+ONES = 0xFFFF
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str            # "W" write, "R" read, "-" idle (en = 0)
+    addr: int = 0
+    data: int = 0      # written word, or the word a read must return
+    sae_tst: int = 0   # level of sae_tst through the cycle
+
+    @property
+    def en(self):
+        return 0 if self.op == "-" else 1
+
+    @property
+    def we(self):
+        return 1 if self.op == "W" else 0
+
+
+def word(addr):
+    """Data of the macro pattern: alternate rows hold complementary words."""
+    return ONES if addr % 2 == 0 else 0x0000
+
+
+@dataclass(frozen=True)
+class Sequence:
+    cycles: list
+    period: float = T
+    init: dict = field(default_factory=dict)  # row -> stored bit of the short path's column
+
+    def edge(self, n):
+        """Rising clock edge of cycle n."""
+        return T_FIRST + n * self.period
+
+    @property
+    def t_end(self):
+        return self.edge(len(self.cycles))
+
+
+def power_up_word(addr):
+    """Power-up contents for the macro bench: the complement of what will be written,
+    so that every write flips every cell of its word."""
+    return word(addr) ^ ONES
+
+
+def macro_cycles():
+    """Idle cycle, then every word written and read once (32 cycles).
+
+    W0 W1 W2, then R(a) W(a+3) pairs, then the last reads: consecutive writes to
+    consecutive addresses with differing data (R13); each read differs from the one
+    before in every bit, so every dout rises and falls; each write lies between two
+    reads and writes the complement of the word dout holds (R3); every column holds
+    both values.
+    """
+    seq = [Cycle("-")]
+    seq += [Cycle("W", a, word(a)) for a in range(3)]
+    for a in range(13):
+        seq.append(Cycle("R", a, word(a)))
+        seq.append(Cycle("W", a + 3, word(a + 3)))
+    seq += [Cycle("R", a, word(a)) for a in range(13, 16)]
+    return seq
+
+
+def macro():
+    return Sequence(macro_cycles())
+
+
+def split():
+    """Short read path: rows 0 and 1 start holding 0 and 1 (set as initial conditions:
+    the bench measures reads, and the macro bench writes), and are read back."""
+    return Sequence([Cycle("-"), Cycle("R", 0, 0x0000), Cycle("R", 1, ONES)],
+                    period=T_SPLIT, init={0: 0, 1: 1})
+
+
+def sae_pin():
+    """sae_tst bench on the short read path.
+
+    Rows 0, 1 and 2 start holding 0, 1 and 1 (initial conditions). Rows 0 and 1 are
+    read twice each: first with sae_tst
+    low (these must be right, or no figure is printed), then with sae_tst held high
+    from before the clock edge, each early read after the same history (a read of
+    row 2, holding 1, with sae_tst low). After the last early read, with sae_tst
+    still high, a write of 0 to row 2 follows at once and is read back with sae_tst
+    low: a read then a write with sae_tst high must not lose the write.
+    """
+    return Sequence([Cycle("-"),
+                     Cycle("R", 0, 0x0000), Cycle("R", 1, ONES),
+                     Cycle("R", 2, ONES), Cycle("R", 0, 0x0000, sae_tst=1),
+                     Cycle("R", 2, ONES), Cycle("R", 1, ONES, sae_tst=1),
+                     Cycle("W", 2, 0x0000, sae_tst=1),
+                     Cycle("R", 2, 0x0000)],
+                    init={0: 0, 1: 1, 2: 1})

@@ -1,0 +1,28 @@
+* bitcell: 6T SRAM cell of INVAL, sg13_lv devices under ordinary logic rules
+* (W >= 0.15 um, L >= 0.13 um). q (bl side) high holds a 1; qb is the blb side.
+* Sizes set by, in order: standby leakage at ff, 1.32 V, 85 C (the off access device, the
+* off pull-down and the off pull-up of the low side), read SNM at fs, 1.08 V, 85 C, and
+* write margin at sf, 1.08 V, -40 C.
+* In this kit an sg13_lv NMOS leaks more at longer L (halo: 0.42 nA at 0.20/0.13,
+* 1.2 nA at 0.15/0.18, ff 85 C 1.32 V) and least at W = 0.20 um, so every NMOS is at
+* L = 0.13 um; a longer L pays off on the PMOS only. Access devices conduct
+* about 32 uA (ss) to 100 uA (ff) into a bitline at vdd.
+.subckt bitcell bl blb wl vdd vss
+* access: W = 0.20 um is the least-leaking NMOS width (0.42 nA off at ff 85 C, against
+* 0.52 nA at 0.15 um) and drives only 7 % more than 0.15 um; L = 0.13 um for current
+XMpg1 bl  wl q   vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+XMpg2 blb wl qb  vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+* pull-down: cell ratio 2 (W 0.40 against 0.20, equal L) for read SNM at fs; L = 0.13 um
+* because a longer NMOS leaks more here
+XMpd1 q   qb vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+XMpd2 qb  q  vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+* pull-up: minimum W, L = 0.35 um: W/L 0.43 against the access device's 1.54 keeps the
+* write margin at sf cold, and cuts its off current to 0.19 nA (0.70 nA at L = 0.13 um)
+XMpu1 q   qb vdd vdd sg13_lv_pmos w=0.15u l=0.35u ng=1
+XMpu2 qb  q  vdd vdd sg13_lv_pmos w=0.15u l=0.35u ng=1
+* wire estimates (notes/design.md): 2.0 um of bitline and 2.6 um of word line at
+* 0.2 fF/um; drop once drawn
+Cbl  bl  vss 0.4f
+Cblb blb vss 0.4f
+Cwl  wl  vss 0.52f
+.ends bitcell

@@ -1,0 +1,29 @@
+* sense_amp: cross-coupled latch, NMOS tail on sae, PMOS isolation to the bitlines.
+* While iso is low, q follows bl and qb follows blb (precharged high with them). iso high
+* (sae or wen) cuts the latch off the bitlines; sae turns the tail on and the latch
+* regenerates: q ends high when bl > blb. q and qb start high, so the NMOS pair alone
+* amplifies first and the PMOS pair then restores the winning side.
+* Input offset sigma (sa_offset bench, 30 samples): 7.3-7.8 mV at the five corners.
+* Resolve (sae 50% to |q - qb| > 0.9 vdd, 100 mV split): 0.23 ns at ss, 1.08 V, 85 C.
+* Loads: bitline 11.4 fF while iso is low (the q node: pair gates and drains and the dout
+* latch inputs), 0.4 fF while iso is high; sae 1.0 um of NMOS gate; iso 2 x 0.5 um PMOS.
+.subckt sense_amp bl blb sae iso q qb vdd vss
+* isolation: 0.5 um restores q/qb with the bitlines within about 1.1 ns at ss and keeps
+* the iso gate load small
+XMi1 q  iso bl   vdd sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMi2 qb iso blb  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1
+* input pair: W*L = 0.6 um2 gives 3.9 mV um / sqrt(0.6) = 5.0 mV per device, 7.1 mV for
+* the pair; L = 0.20 um keeps the kit's 2 nm length mismatch near 1% of beta
+XMn1 q  qb tail  vss sg13_lv_nmos w=3.00u l=0.20u ng=2
+XMn2 qb q  tail  vss sg13_lv_nmos w=3.00u l=0.20u ng=2
+* load pair: W*L = 0.30 um2 (2.2 mV um / sqrt(0.3) = 4.0 mV per device) at the shortest
+* L: against 1.5/0.20 um of equal area it cuts the resolve time at ss from 0.29 to
+* 0.23 ns. NMOS:PMOS: the pair's saturation current is 2.0 (sf) to 2.8 (fs) times the
+* load's (this kit's holes are 2-2.5x slower), so the NMOS pair regenerates fast from the
+* high start, and the latch's metastable point stays at 0.44-0.50 vdd
+XMp1 q  qb vdd   vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
+XMp2 qb q  vdd   vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
+* tail: 1.0 um at minimum L (in this kit a longer NMOS leaks more); against 1.5 um it
+* costs 0.02 ns of resolve at ss and saves 1 nA of idle leakage at ff, 1.32 V, 85 C
+XMt  tail sae vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+.ends sense_amp
