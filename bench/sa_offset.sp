@@ -5,18 +5,21 @@ sa_offset: sense-amplifier input offset by bisection of the bitline split, resol
 * and the lower one settles |dv| below it through 1 kOhm; sae and iso rise through kit
 * buffers at 0.35 ns. q high means that the amplifier read bl > blb.
 *
-* Run 1, the bracket and the timing: a read at +100 mV, precharge, a read at -99.9 mV, with
-* the dout latch starting at 0, so that dout rises in the first read and falls in the
-* second. Each read must resolve (|q - qb| > 0.9 vdd before sae falls, 0.9 ns), read the sign of
-* its split and pass it to dout, or the deck prints an ERROR line and exits with code 1.
+* Run 1, the bracket and the timing: a read at +100 mV, precharge, a read at -99.9 mV,
+* with the dout latch starting at 0, so that dout rises in the first read and falls in
+* the second. Each read must resolve (|q - qb| > 0.9 vdd before sae falls, 0.9 ns after
+* it rises), read the sign of its split and pass it to dout, or the deck prints an ERROR
+* line and exits with code 1.
 *   resolve_ps: sae 50% to |q - qb| > 0.9 vdd, the slower of the two reads
 *   dout_ps:    sae 50% to dout within 10% of its rail, the slower of the two edges
 * Runs 2-10: bisection of dv (9 halvings, to a 0.4 mV bracket), one read each; each must
 * resolve within 1.65 ns of sae (the slowest latch, ss at -40 C with a time constant of
-* 84 ps, still resolves a split about 20 nV from its offset in that time). offset_mv is the middle of the last bracket: the split above which the
-* amplifier reads 1 (positive: bl must exceed blb by that much).
+* 84 ps, still resolves a split about 20 nV from its offset in that time).
+* offset_mv is the middle of the last bracket: the split above which the amplifier reads
+* 1 (positive: bl must exceed blb by that much).
 * Mismatch is drawn once for the run: the sources are altered between runs, nothing is
-* reset.
+* reset. tmax = 20 ps: with longer steps the regenerating latch can stop the run with
+* 'timestep too small'.
 .include sg13g2_stdcell.spice
 .include spice/precharge.sp
 .include spice/sense_amp.sp
@@ -81,7 +84,8 @@ set v10 = "$&v10"
 set lo = -0.0999
 set hi = 0.1
 
-* ---- run 1: +100 mV read (sae 0.35-1.3 ns), precharge 1.45-1.75 ns, -99.9 mV read (sae 2.05 ns)
+* ---- run 1: +100 mV read (sae 0.35-1.3 ns), precharge 1.45-1.75 ns,
+* -99.9 mV read (sae from 2.05 ns)
 let a1 = vs + $lo
 set a1 = "$&a1"
 let b1 = vs - $hi

@@ -38,7 +38,7 @@ XMdf1f df1b dclkb vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
 XMdt2n dmb clk ds vss sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMdt2p dmb dclkb ds vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMdi2n qd ds vss vss sg13_lv_nmos w=0.80u l=0.13u ng=1
-XMdi2p qd ds vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+XMdi2p qd ds vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1
 XMdf2n ds vdd df2a vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMdf2e df2a dclkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMdf2p ds vdd df2b vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
@@ -110,8 +110,8 @@ XMgp1 f_n fired gp1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMgp2 gp1 tset gp2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMgp3 gp2 done vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * f_l: the same gate at a third of the size (load ~9 fF)
-XMlc lx clk vss vss sg13_lv_nmos w=1.50u l=0.13u ng=1
-XMld f_l done lx vss sg13_lv_nmos w=1.50u l=0.13u ng=1
+XMlc lx clk vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1
+XMld f_l done lx vss sg13_lv_nmos w=2.00u l=0.13u ng=1
 XMlf f_l fired lx vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMlt f_l tset lx vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMlpc f_l clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
@@ -151,7 +151,7 @@ Cwe wen vss 8.3f   ; wire estimate: 42 um of Metal2 across 16 columns at 0.2 fF/
 * iso = !(f_l & wenb & sae_b) = fired | wen | sae into 16 isolation pairs (20 fF) plus
 * 8.3 fF of wire. Rises from f_l, alongside sae;
 * falls only once sae is low (sae_b on top of the stack), after dout_latch has closed.
-XMip1 iso f_l vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+XMip1 iso f_l vdd vdd sg13_lv_pmos w=3.80u l=0.15u ng=2
 XMip2 iso wenb vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1
 XMip3 iso sae_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMin1 iso sae_b in1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1

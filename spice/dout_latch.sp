@@ -1,4 +1,5 @@
-* dout_latch: static set-reset latch behind the sense amplifier, open only while sae is high.
+* dout_latch: static set-reset latch behind the sense amplifier, open only while sae is
+* high.
 * q and qb rest high (precharged) and the amplifier pulls one of them low.
 *   sn = NOR(qb, saeb) rises when qb falls while sae is high: sets dout = 1 (pulls m low);
 *   rn = NOR(q,  saeb) rises when q falls while sae is high: resets dout = 0 (rnb lifts m).

@@ -30,7 +30,8 @@ XMt2p mb clkb s vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 * I2: output driver, sized for the heaviest q load (en, ~18 fF): 270 ps clock-to-q at ss
 * (q falling, the slower edge) against the 0.35 ns budget
 XMi2n q s vss vss sg13_lv_nmos w=0.80u l=0.13u ng=1
-XMi2p q s vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+XMi2p q s vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1      ; L 0.15: half the leakage
+*                                                            with q low; q rising is the faster edge
 * T2: clocked feedback q -> s, on while clk is low; minimum, long PMOS stacked
 XMf2n s q f2a vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMf2e f2a clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -3,8 +3,9 @@
 * (sae or wen) cuts the latch off the bitlines; sae turns the tail on and the latch
 * regenerates: q ends high when bl > blb. q and qb start high, so the NMOS pair alone
 * amplifies first and the PMOS pair then restores the winning side.
-* Input offset sigma (sa_offset bench, 30 samples): 7.3-7.8 mV at the five corners.
-* Resolve (sae 50% to |q - qb| > 0.9 vdd, 100 mV split): 0.23 ns at ss, 1.08 V, 85 C.
+* Input offset sigma (sa_offset bench, 30 samples): 7.0-7.1 mV at the five corners.
+* Resolve (sae 50% to |q - qb| > 0.9 vdd, 100 mV split, sae edge of the 16-column line):
+* 0.24 ns at ss, 1.08 V, 85 C on the mean models, 0.26 ns the slowest of 30 samples.
 * Loads: bitline 11.4 fF while iso is low (the q node: pair gates and drains and the dout
 * latch inputs), 0.4 fF while iso is high; sae 1.0 um of NMOS gate; iso 2 x 0.5 um PMOS.
 .subckt sense_amp bl blb sae iso q qb vdd vss
@@ -18,9 +19,10 @@ XMn1 q  qb tail  vss sg13_lv_nmos w=3.00u l=0.20u ng=2
 XMn2 qb q  tail  vss sg13_lv_nmos w=3.00u l=0.20u ng=2
 * load pair: W*L = 0.30 um2 (2.2 mV um / sqrt(0.3) = 4.0 mV per device) at the shortest
 * L: against 1.5/0.20 um of equal area it cuts the resolve time at ss from 0.29 to
-* 0.23 ns. NMOS:PMOS: the pair's saturation current is 2.0 (sf) to 2.8 (fs) times the
-* load's (this kit's holes are 2-2.5x slower), so the NMOS pair regenerates fast from the
-* high start, and the latch's metastable point stays at 0.44-0.50 vdd
+* 0.23 ns (fast sae edge). NMOS:PMOS: the pair's saturation current is 2.0 (sf) to 2.8
+* (fs) times the load's (per um, this kit's PMOS drives 1.9-2.5x less), so the NMOS pair
+* regenerates fast from the high start and the latch's metastable point stays at
+* 0.44-0.50 vdd
 XMp1 q  qb vdd   vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
 XMp2 qb q  vdd   vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
 * tail: 1.0 um at minimum L (in this kit a longer NMOS leaks more); against 1.5 um it

@@ -36,3 +36,34 @@ Fix: the project's default reltol, a 200 ps print step (the step control still r
 every edge), the cells read first set by initial conditions instead of write cycles, and
 the read-only split bench at the 5 ns goal period: about 15 s a run.
 Run: signoff sim signoff/inval.toml split --corner tt --samples 0
+
+## dout_latch: sae to dout 0.54 ns (0.73 ns falling) at ss, against 0.40 ns
+Cause: the first latch flipped a cross-coupled storage pair through a weak long-L keeper,
+then a weak driver.
+Fix: one storage node set and reset directly by NOR(qb, saeb) and NOR(q, saeb), a weak
+keeper from dout: about 0.31 ns at ss.
+Run: a three-read deck of sense_amp and dout_latch at ss.
+
+## dout_latch: 10 nA of leakage at ff, 1.32 V, 85 C
+Cause: a 0.15/0.30 NMOS keeper (a longer NMOS leaks more in this kit) and minimum-L PMOS
+that are off at idle.
+Fix: stacked minimum-L NMOS keeper, idle-off PMOS at L = 0.15-0.18: 4.8-5.0 nA.
+Run: an operating point at ff, 85 C, 1.32 V with each device's current printed.
+
+## dout_latch: set and reset conducted together near the latch's metastable point
+Cause: at low supply the NOR trip (0.55-0.70 V) lies just above the sense latch's
+metastable level (0.48-0.65 V); no sizing separates them.
+Fix: the set and reset nodes pull each other down; no dout glitch at splits of 0.3-30 mV.
+Run: sa_offset bench's timing read at ss, fs and ff with small splits.
+
+## sa_offset bench: "timestep too small" in a regenerating latch (tt sample 24)
+Cause: largest time steps of 50-100 ps across the latch's regeneration.
+Fix: largest step 20 ps in that bench; 150 runs and two 30-sample crossings clean since.
+Run: signoff sim signoff/inval.toml sa_offset --corner tt,ss,ff,sf,fs --samples 30
+
+## sa_offset bench: a 50 uV split did not resolve within 0.7 ns at ss; no resolution at
+## exactly zero split on the mean models
+Cause: the latch's time constant is 58-84 ps at 1.08 V, and a perfectly symmetric latch
+stays balanced at zero input.
+Fix: a 1.65 ns decision window after sae; the lower bracket 0.1 mV off centre.
+Run: signoff sim signoff/inval.toml sa_offset --corner ss --samples 0
