@@ -15,13 +15,14 @@
 *   order_errors: pre_n rising after a WL or rwl rises; a WL or rwl rising in an en = 0
 *     cycle; fired or sae in a write; more than one sae pulse in a cycle; pre_n falling
 *     while clk, a WL, rwl or sae is not yet low
-*   function_errors: selected row not rising once (cycles 1, 2, 4, 6), the other row or
+*   function_errors: selected row not rising once (cycles 1, 2, 4, 6), wl_en, a row or
+*     rwl rising in the read with sae_tst high (cycle 3), the other row or
 *     rwl in a write above 10% VDD, rwl missing in a read, sae missing in a read or
 *     falling before clk, wen wrong, iso not high with sae or wen, gclk pulsing in a
 *     cycle other than a write, din or address captured wrong
 * and timings (worst over the cycles): clk_to_wl_ps, done_to_sae_ps, clk_to_q_ps (a0,
 * en, we captures), clk_to_din_q_ps (through clk_gate), wl_en_margin_ps (last
-* predecoded line crossing 50% to wl_en rising, 2 ps grid, every cycle 1-6); energies
+* predecoded line crossing 50% to wl_en rising, 2 ps grid, cycles 1, 2, 4-6); energies
 * of cycle 2 (a read): ctrl_read_fj (ctrl with rwl's driver), capture_read_fj (6
 * clocked captures, clk_gate and the din capture), clock_read_fj (the clock buffer).
 
@@ -356,16 +357,24 @@ while k < 7
   if abs(v(qen)[ih] - en_k*vd) > vl or abs(v(qwe)[ih] - we_k*vd) > vl
     let func = func + 1
   end
-  * --- wl_en margin: wl_en rising after the last predecoded line crossing
+  * --- a read with sae_tst high: no wl_en, no word line, no rwl (sense enable fires on
+  * bitlines with no split); otherwise the wl_en margin: wl_en rising after the last
+  * predecoded line crossing
   let t_wle = vecmin(ttw + big*(1 - wle_r[i0,i1]))
-  if t_wle > 0.5
-    echo "ERROR: wl_en did not rise in cycle $&k"
-    quit 1
-  end
-  let iwe = i0 + floor((t_wle - tt[i0])/dt + 0.5)
-  let t_y = vecmax(tt[i0,iwe]*ych[i0,iwe])
-  if t_y > 0 and t_wle - t_y < margin
-    let margin = t_wle - t_y
+  if rd_k > 0.5 and c_tst[k] > 0.5
+    if t_wle < 0.5 or vmax_w0 > vl or vmax_w15 > vl or vmax_rwl > vl
+      let func = func + 1
+    end
+  else
+    if t_wle > 0.5
+      echo "ERROR: wl_en did not rise in cycle $&k"
+      quit 1
+    end
+    let iwe = i0 + floor((t_wle - tt[i0])/dt + 0.5)
+    let t_y = vecmax(tt[i0,iwe]*ych[i0,iwe])
+    if t_y > 0 and t_wle - t_y < margin
+      let margin = t_wle - t_y
+    end
   end
   let k = k + 1
 end

@@ -185,10 +185,10 @@ def split_deck():
 def sae_pin_deck():
     return read_path(
         "sae_pin: sense enable pulled early through sae_tst on the short read path.",
-        ["sae_tst held high from before the clock edge in two reads, a 0 and a 1 with the",
-         "same history (meas/pattern.py: sae_pin); meas/sae_pin.py prints",
-         "early_errors only if the same reads with sae_tst low are right, and a write right",
-         "after an early read, with sae_tst still high, must land."],
+        ["sae_tst held high from before the clock edge in two reads of row 0, a 0 and a 1",
+         "with the same history (meas/pattern.py: sae_pin); meas/sae_pin.py prints",
+         "early_errors only if the reads with sae_tst low are right: the write of 1 right",
+         "after the first early read, with sae_tst still high, must land."],
         P.sae_pin(), "sae_pin.txt")
 
 

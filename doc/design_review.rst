@@ -37,8 +37,12 @@ clock-to-q. A sae_tst gate that looks only at clk and the captured en and we see
 in that window and sets ``fired``, which holds wl_en low for the rest of the write.
 
 Status: fixed in ``spice/ctrl.sp``: sae_tst sets ``fired`` only through a gate that also
-takes ``clk_d``, the delayed clock from the dummy latch-and-predecoder path that times
-wl_en, so the captured en and we have settled first. The sae_pin bench (meas/pattern.py,
+takes ``clk_e``, the delayed clock from the dummy latch-and-predecoder path that times
+wl_en (a small copy of wl_en's own NAND), so the captured en and we have settled first:
+clk_e follows a copy of the capture's clock-to-q, the predecoder's inverter, a NAND3 and
+an inverter, while the read decode ``rd`` is one NOR2 after the captured we. The ctrl
+bench (bench/ctrl.sp) runs a read with sae_tst high and then a write with it still high
+(order and function errors 0 at tt). The sae_pin bench (meas/pattern.py,
 ``sae_pin``) follows its last early read, with sae_tst still high, by a write of the
 opposite value to another row, and reads that row back with sae_tst low; a lost write
 gives no figure, so the row ``sense_enable_pin_early`` fails.

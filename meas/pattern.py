@@ -70,13 +70,15 @@ def macro_cycles():
     consecutive addresses with differing data (R13); each read differs from the one
     before in every bit, so every dout rises and falls; each write lies between two
     reads and writes the complement of the word dout holds (R3); every column holds
-    both values.
+    both values. sae_tst is high through every write and low in every read (R8): it
+    rises in the clock-low half before each write, stays high across the write's edge,
+    and must change nothing (the writes land, dout holds).
     """
     seq = [Cycle("-")]
-    seq += [Cycle("W", a, word(a)) for a in range(3)]
+    seq += [Cycle("W", a, word(a), sae_tst=1) for a in range(3)]
     for a in range(13):
         seq.append(Cycle("R", a, word(a)))
-        seq.append(Cycle("W", a + 3, word(a + 3)))
+        seq.append(Cycle("W", a + 3, word(a + 3), sae_tst=1))
     seq += [Cycle("R", a, word(a)) for a in range(13, 16)]
     return seq
 
@@ -85,28 +87,45 @@ def macro():
     return Sequence(macro_cycles())
 
 
+def column_init(**rows):
+    """Power-up contents of the short path's 16 column cells: every cell is set (an
+    unset cell would sit balanced at mid-supply, leaking from both bitlines, and tip at
+    random): row r holds r % 2, but row 2 holds 1, so that eight of rows 2-15 hold 1
+    and six 0 and the unselected cells' leakage is not balanced on bl and blb; then the
+    rows given, as row_N=bit."""
+    init = {r: r % 2 for r in range(16)}
+    init[2] = 1
+    init.update({int(k.split("_")[1]): v for k, v in rows.items()})
+    return init
+
+
 def split():
     """Short read path: rows 0 and 1 start holding 0 and 1 (set as initial conditions:
     the bench measures reads, and the macro bench writes), and are read back."""
     return Sequence([Cycle("-"), Cycle("R", 0, 0x0000), Cycle("R", 1, ONES)],
-                    period=T_SPLIT, init={0: 0, 1: 1})
+                    period=T_SPLIT, init=column_init(row_0=0, row_1=1))
 
 
 def sae_pin():
     """sae_tst bench on the short read path.
 
-    Rows 0, 1 and 2 start holding 0, 1 and 1 (initial conditions). Rows 0 and 1 are
-    read twice each: first with sae_tst
-    low (these must be right, or no figure is printed), then with sae_tst held high
-    from before the clock edge, each early read after the same history (a read of
-    row 2, holding 1, with sae_tst low). After the last early read, with sae_tst
-    still high, a write of 0 to row 2 follows at once and is read back with sae_tst
-    low: a read then a write with sae_tst high must not lose the write.
+    Rows 0, 1 and 2 start holding 0, 1 and 1 (initial conditions), the other rows the
+    background of column_init. Rows 0 and 1 are first read with sae_tst low (these must
+    be right, or no figure is printed). Then row 0 is read twice with sae_tst held high
+    from before the clock edge, once holding 0 and once holding 1, each after the same
+    two cycles (reads of row 2 with sae_tst low) and at the same address, so that the
+    two early reads see the same history, the same decode and the same timing, and a
+    sense amplifier that fires on no split cannot get both right (R9). Between them,
+    with sae_tst still high from the first early read, a write of 1 to row 0 follows at
+    once: a read then a write with sae_tst high must not lose the write (second review,
+    case 3); the early read of the 1 and a last read with sae_tst low show it landed.
     """
     return Sequence([Cycle("-"),
                      Cycle("R", 0, 0x0000), Cycle("R", 1, ONES),
-                     Cycle("R", 2, ONES), Cycle("R", 0, 0x0000, sae_tst=1),
-                     Cycle("R", 2, ONES), Cycle("R", 1, ONES, sae_tst=1),
-                     Cycle("W", 2, 0x0000, sae_tst=1),
-                     Cycle("R", 2, 0x0000)],
-                    init={0: 0, 1: 1, 2: 1})
+                     Cycle("R", 2, ONES), Cycle("R", 2, ONES),
+                     Cycle("R", 0, 0x0000, sae_tst=1),
+                     Cycle("W", 0, ONES, sae_tst=1),
+                     Cycle("R", 2, ONES), Cycle("R", 2, ONES),
+                     Cycle("R", 0, ONES, sae_tst=1),
+                     Cycle("R", 0, ONES)],
+                    init=column_init(row_0=0, row_1=1, row_2=1))

@@ -2,10 +2,11 @@
 
 Reads $SIGNOFF_DIR/sae_pin.txt (bench/sae_pin.sp) against meas/pattern.py's
 sae_pin(). The reads with sae_tst low (rows 0 and 1 before the early reads, row 2
-as the history of each early read, and row 2 after the write that follows an early read
-with sae_tst still high) must all be right; only then is
+as the history of each early read, and row 0 at the end, after the write of 1 that
+follows the first early read with sae_tst still high) must all be right; only then is
 
-    early_errors   wrong bits over the two early reads (a 0 and a 1, same history)
+    early_errors   wrong bits over the two early reads of row 0 (a 0 and a 1, same
+                   history, address and timing)
 
 printed. Otherwise the step says which read failed and exits 1: a dead read path, or a
 write lost behind an early read, gives no figure.

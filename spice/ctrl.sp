@@ -4,11 +4,13 @@
 *   clk_d  = dummy path: a copy of in_latch's clock-to-q path and of the predecoder's
 *            slowest path (complement inverter, NAND3 bottom input, line driver), so it
 *            rises only after a newly captured address is predecoded (R13)
-*   wl_en  = clk_d & !fired & clk: the AND is folded into the dummy's NAND3, whose
-*            other two inputs are tied high in a real line; its driver is the copied
-*            line driver, scaled to the wl_en line. wl_en is the delayed clock that
-*            gates sae_tst and wen below.
-*   fired  = latch set by done, or by sae_tst in a read (en & !we) while clk and wl_en
+*   wl_en  = clk_d & !fired & clk & !(sae_tst & rd): the AND is folded into the dummy's
+*            NAND, whose other inputs are tied high in a real line; its driver is the
+*            copied line driver, scaled to the wl_en line. In a read with sae_tst held
+*            high no word line rises: sense enable fires on bitlines with no split (R9).
+*   clk_e  = clk_d & !fired & clk from a small copy of that NAND: the delayed clock
+*            that gates sae_tst (so the captured en and we have settled, case C3)
+*   fired  = latch set by done, or by sae_tst in a read (en & !we) while clk and clk_e
 *            are high; f_n = !(clk & (done | tset | fired)) is one static complex gate,
 *            so clk low clears it whatever else happens (reset-dominant) and it cannot
 *            be set twice in one clock-high phase (R2, R8)
@@ -55,12 +57,26 @@ Cdq qd vss 7.6f
 XMdan adb qd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMdap adb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 Cdab adb vss 1.8f  ; the second NAND3 input that a real complement line carries
-XMdnt dnd f_l dn1 vss sg13_lv_nmos w=0.45u l=0.13u ng=1
+* A fourth input on top, tstb = !(sae_tst & rd), keeps wl_en low in a read with sae_tst
+* held high; in mission mode (sae_tst low) it is a constant high and only adds its stack.
+XMdnx dnd tstb dnx vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMdnt dnx f_l dn1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnm dn1 clk dn2 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnb dn2 adb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMdpx dnd tstb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMdpt dnd f_l vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ; ends wl_en fast after done
 XMdpm dnd clk vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMdpb dnd adb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+* clk_e: the same NAND without tstb, at minimum size, and an inverter; it rises with
+* wl_en (or in its place, in a sae_tst read) and only gates tset
+XMent ent f_l en1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMenm en1 clk en2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMenb en2 adb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMept ent f_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMepm ent clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMepb ent adb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMecn clk_e ent vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMecp clk_e ent vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * wl_en driver: the predecoder's line driver scaled by 2.5 for 2.5 times its load (17 row
 * NAND3 wl_en inputs at 1.8 fF and 32 um of wire, ~45 fF). The copy NAND3 above is not
 * scaled, so it drives 2.5x a real NAND3's load: that extra stage delay is wl_en's
@@ -70,7 +86,7 @@ XMwdp wl_en dnd vdd vdd sg13_lv_pmos w=3.00u l=0.15u ng=2   ; L 0.15: standby le
 Cww wl_en vss 6.4f   ; wire estimate: 32 um of Metal2 along 16 rows at 0.2 fF/um
 
 * ---------------------------------------------------------------- read, write decode
-* rd = en & !we = NOR2(!en, we); drives tset's NAND3 and rwl's row NAND3 (p input)
+* rd = en & !we = NOR2(!en, we); drives tstb, tset's NAND3 and rwl's row NAND3 (p input)
 XMebn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMebp enb en vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMrn1 rd enb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1     ; rd falls one NOR2 after we:
@@ -79,12 +95,17 @@ XMrp1 rd enb rp vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 XMrp2 rp we vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * ---------------------------------------------------------------- sae_tst gate
-* tset = sae_tst & rd & wl_en: only in a read, only once the captured we has settled
-* (wl_en rises after the copied latch and predecoder path)
-XMtn1 tsb wl_en tn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+* tstb = !(sae_tst & rd): the dummy NAND's fourth input (no word line in a sae_tst read)
+XMxn1 tstb sae_tst xn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMxn2 xn1 rd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMxp1 tstb sae_tst vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMxp2 tstb rd vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+* tset = sae_tst & rd & clk_e: only in a read, only once the captured we has settled
+* (clk_e rises after the copied latch and predecoder path, two stages after rd)
+XMtn1 tsb clk_e tn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMtn2 tn1 rd tn2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMtn3 tn2 sae_tst vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMtp1 tsb wl_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMtp1 tsb clk_e vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMtp2 tsb rd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMtp3 tsb sae_tst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMtin tset tsb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
