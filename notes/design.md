@@ -63,5 +63,10 @@ an AND with clk), so din is captured on writes only (R10).
 7. en = 0: no WL, no replica, no sae; precharge stays on; dout holds.
 
 sae_tst sets `fired` like done, but only in a read cycle while clk is high, and only
-once the delayed clock that times wl_en has risen, so that the captured en and we have
-settled: the read-then-write race with sae_tst held high cannot set fired in a write.
+once clk_e, a small copy of the delayed clock that times wl_en, has risen, so that the
+captured en and we have settled: the read-then-write race with sae_tst held high cannot
+set fired in a write. In a read with sae_tst already high at the edge, wl_en does not
+rise at all (a fourth input of its NAND is !(sae_tst & rd)): sense enable fires on
+precharged bitlines with no split, and the read fails (row sense_enable_pin_early). An
+edge of sae_tst later in the cycle fires sae earlier than the replica would, on a split
+that has had less time to grow: the margin shmoo.
