@@ -8,14 +8,27 @@ energy) as meas/macro.py computes them.
 
 import glob
 import os
+import re
 import sys
 
-import numpy as np
 
 from meas import macro
 from meas import pattern as P
 from meas.cycles import SAMPLE_BEFORE, bit_at, windows
 from meas.wave import WaveError, read_wrdata
+
+
+def run_supply(deck):
+    """The supply that the run was given: its deck's `.param vdd=` line."""
+    try:
+        with open(deck) as f:
+            for line in f:
+                m = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", line)
+                if m:
+                    return float(m.group(1))
+    except OSError as e:
+        raise WaveError(f"cannot read {deck}: {e}") from e
+    raise WaveError(f"{deck} has no '.param vdd=' line")
 
 
 def main(folder):
@@ -26,8 +39,8 @@ def main(folder):
     try:
         w = read_wrdata(found[0])
         t, clk = w["time"], w["v(clk)"]
-        vdd = round(float(np.max(clk)), 3)
-        os.environ.setdefault("SIGNOFF_VDD", str(vdd))
+        vdd = run_supply(os.path.join(os.path.dirname(found[0]), "run.sp"))
+        os.environ["SIGNOFF_VDD"] = str(vdd)
         cycles = P.macro().cycles
         wins = windows(t, clk, vdd, len(cycles))
         print(f"INVAL macro at typical ({vdd} V), {len(cycles)} cycles of {P.T * 1e9:.0f} ns")
