@@ -11,7 +11,6 @@ import os
 import re
 import sys
 
-
 from meas import macro
 from meas import pattern as P
 from meas.cycles import SAMPLE_BEFORE, bit_at, windows
