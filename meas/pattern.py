@@ -87,23 +87,18 @@ def macro():
     return Sequence(macro_cycles())
 
 
-def column_init(**rows):
-    """Power-up contents of the short path's 16 column cells: every cell is set (an
-    unset cell would sit balanced at mid-supply, leaking from both bitlines, and tip at
-    random): row r holds r % 2, but row 2 holds 1, so that eight of rows 2-15 hold 1
-    and six 0 and the unselected cells' leakage is not balanced on bl and blb; then the
-    rows given, as row_N=bit."""
-    init = {r: r % 2 for r in range(16)}
-    init[2] = 1
-    init.update({int(k.split("_")[1]): v for k, v in rows.items()})
-    return init
+def column_init(given):
+    """Power-up contents of the short path's 16 column cells, {row: bit}: every cell is
+    set (an unset cell would sit balanced at mid-supply, leaking from both bitlines, and
+    tip at random); row r holds r % 2 unless `given` names its bit."""
+    return {r: given.get(r, r % 2) for r in range(16)}
 
 
 def split():
     """Short read path: rows 0 and 1 start holding 0 and 1 (set as initial conditions:
     the bench measures reads, and the macro bench writes), and are read back."""
     return Sequence([Cycle("-"), Cycle("R", 0, 0x0000), Cycle("R", 1, ONES)],
-                    period=T_SPLIT, init=column_init(row_0=0, row_1=1))
+                    period=T_SPLIT, init=column_init({0: 0, 1: 1}))
 
 
 def sae_pin():
@@ -128,4 +123,4 @@ def sae_pin():
                      Cycle("R", 2, ONES), Cycle("R", 2, ONES),
                      Cycle("R", 0, ONES, sae_tst=1),
                      Cycle("R", 0, ONES)],
-                    init=column_init(row_0=0, row_1=1, row_2=1))
+                    init=column_init({0: 0, 1: 1, 2: 1}))

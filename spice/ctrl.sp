@@ -50,15 +50,20 @@ XMdf2f df2b clk vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
 Cdq qd vss 7.6f
 * copy of the predecoder's slowest path (keep equal to spice/predec2to4.sp): the a0
 * complement inverter and a NAND3 with the switching input at the bottom. The copy's
-* top and middle inputs, tied high in a real line's en and a1 position, take f_l
-* (= !fired) and clk: wl_en = clk_d & !fired & clk is folded into the dummy's own
-* NAND3, so it costs no stage after the copied path. clk in it ends wl_en as soon as
-* clk falls, so the fired latch's reset at the clock's fall can never reopen it.
+* upper inputs, tied high in a real line's en and a1 position, take f_l (= !fired) and
+* clk, and a fourth input on top takes tstb: wl_en = clk_d & !fired & clk & tstb is
+* folded into the dummy's own NAND, so it costs no stage after the copied path (the
+* fourth device only lengthens the stack: wl_en later, the margin larger). clk in it
+* ends wl_en as soon as clk falls, so the fired latch's reset at the clock's fall can
+* never reopen it.
 XMdan adb qd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMdap adb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-Cdab adb vss 1.8f  ; the second NAND3 input that a real complement line carries
-* A fourth input on top, tstb = !(sae_tst & rd), keeps wl_en low in a read with sae_tst
-* held high; in mission mode (sae_tst low) it is a constant high and only adds its stack.
+Cdab adb vss 1.8f  ; the second NAND3 input that a real complement line carries; clk_e's
+*                    minimum NAND input comes on top: adb a little later, margin, not less
+* The fourth input on top, tstb = !(sae_tst & rd), keeps wl_en low in a read with
+* sae_tst held high; in mission mode (sae_tst low) it is a constant high. The NMOS stack
+* is 0.60 um throughout, as the copied NAND3's lower devices, so the stack of four is not
+* much slower than the real lines' three.
 XMdnx dnd tstb dnx vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnt dnx f_l dn1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnm dn1 clk dn2 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
@@ -78,9 +83,9 @@ XMepb ent adb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMecn clk_e ent vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMecp clk_e ent vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * wl_en driver: the predecoder's line driver scaled by 2.5 for 2.5 times its load (17 row
-* NAND3 wl_en inputs at 1.8 fF and 32 um of wire, ~45 fF). The copy NAND3 above is not
-* scaled, so it drives 2.5x a real NAND3's load: that extra stage delay is wl_en's
-* margin over the real predecoded lines.
+* NAND3 wl_en inputs at 1.8 fF and 32 um of wire, ~45 fF). The copy NAND above is not
+* scaled, so it drives 2.5x a real NAND3's load: that extra stage delay (and its fourth
+* device) is wl_en's margin over the real predecoded lines (188 ps at tt, ctrl bench).
 XMwdn wl_en dnd vss vss sg13_lv_nmos w=2.50u l=0.13u ng=2  ; fast fall: ends the WL after done
 XMwdp wl_en dnd vdd vdd sg13_lv_pmos w=3.00u l=0.15u ng=2   ; L 0.15: standby leakage
 Cww wl_en vss 6.4f   ; wire estimate: 32 um of Metal2 along 16 rows at 0.2 fF/um
@@ -130,7 +135,9 @@ XMgpc f_n clk vdd vdd sg13_lv_pmos w=1.50u l=0.13u ng=1  ; sharp reset: less sae
 XMgp1 f_n fired gp1 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMgp2 gp1 tset gp2 vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMgp3 gp2 done vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-* f_l: the same gate at a third of the size (load ~9 fF)
+* f_l: the same gate, smaller; its load is the iso pull-up (3.8 um), the dummy NAND's and
+* clk_e's f_l inputs and fired's inverter, about 10 fF of gate. The clk and done devices
+* are 2.0 um so that iso rises alongside sae and wl_en falls promptly after done.
 XMlc lx clk vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1
 XMld f_l done lx vss sg13_lv_nmos w=2.00u l=0.13u ng=1
 XMlf f_l fired lx vss sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -172,7 +179,8 @@ Cwe wen vss 8.3f   ; wire estimate: 42 um of Metal2 across 16 columns at 0.2 fF/
 * iso = !(f_l & wenb & sae_b) = fired | wen | sae into 16 isolation pairs (20 fF) plus
 * 8.3 fF of wire. Rises from f_l, alongside sae;
 * falls only once sae is low (sae_b on top of the stack), after dout_latch has closed.
-XMip1 iso f_l vdd vdd sg13_lv_pmos w=3.80u l=0.15u ng=2
+XMip1 iso f_l vdd vdd sg13_lv_pmos w=3.80u l=0.15u ng=2  ; lifts iso (~28 fF) with sae;
+*                                                        L 0.15: off at idle, leakage
 XMip2 iso wenb vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1
 XMip3 iso sae_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMin1 iso sae_b in1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1

@@ -26,27 +26,36 @@ subcircuit in `spice/`; the benches are plain ngspice decks in `bench/`.
 
 ## Results
 
-All figures below are from the hand-written **schematic** (no layout is drawn yet), run
-by `signoff run signoff/inval.toml` (run W below) on the kit's mean models, or over
-fixed-seed mismatch samples where the row says so. "Worst" is the worst corner's figure;
-no figure comes from a model yet.
+Every figure below comes from the hand-written **schematic** (no layout is drawn and
+no model is built yet), on the kit's mean models or on fixed-seed mismatch samples
+where the row says so, in one of these runs (each from the project's root):
 
-| row | limit | worst (corner) | range over corners | bench | status |
-|---|---|---|---|---|---|
-| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | met |
-| write_read_every_corner: wrong bits, 2 mismatch samples a corner | 0 | 0 (all 10 samples) | 0 | macro | met |
-| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.05 ns (ss) | 0.85 (ff) to 2.05 (ss) | macro | met |
-| read_access_stretch | <= 3.0 ns | 2.05 ns (ss) | | macro | met |
-| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 342.3 mV (sf, sample 15) | 342.3 (sf) to 591.6 (ff) | split | met |
-| sense_offset_sigma: 30 samples a corner | <= 15 mV | 7.07 mV (ff) | 6.99 to 7.07 | sa_offset | met |
-| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 (fs) to 260.1 (sf) | snm | met |
-| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 (sf) to 557.8 (ff) | write | met |
-| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 3.53 nA a bit | - | standby | **missed** |
-| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 2.00 pJ | - | macro | **missed** |
-| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | met |
-| march_c_minus, model_split_agreement, model_read_failure, bist_* | | - | - | - | not built yet |
-| split_ceiling (own row, second review C4): split on the mean models | <= 15 % VDD | 47.9 % (fs) | 36.4 (sf) to 47.9 (fs) | split | **missed** |
-| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes (own rows) | 0 | 0 (tt) | - | macro | met |
+- **W**: `signoff run signoff/inval.toml -j 8`, the whole sign-off, on commit f6c81b7
+  (see Runs below);
+- **S**: `signoff sim signoff/inval.toml split --corner tt,ss,ff,sf,fs -j 8`, the split
+  bench again after the short path's background cells were changed to alternate (row 2
+  from 1 to 0); its mean-model figures equal run W's, its least sample is 0.1 mV above;
+- **C**: `signoff sim signoff/inval.toml ctrl --corner tt`, the ctrl development bench
+  (no row uses it, so the whole sign-off does not run it);
+- **X**: `signoff sim signoff/inval.toml snm --corner ff --at vdd=1.08 --at temp=85`.
+
+| row | limit | worst (corner) | range over corners | bench | netlist | run | status |
+|---|---|---|---|---|---|---|---|
+| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | schematic | W | met |
+| write_read_every_corner: wrong bits, 2 mismatch samples a corner | 0 | 0 (all 10 samples) | 0 | macro | schematic | W | met |
+| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.05 ns (ss) | 0.85 (ff) to 2.05 (ss) | macro | schematic | W | met |
+| read_access_stretch | <= 3.0 ns | 2.05 ns (ss) | 0.85 (ff) to 2.05 (ss) | macro | schematic | W | met |
+| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 342.4 mV (sf, sample 15) | 342.4 (sf) to 591.6 (ff) | split | schematic | S | met |
+| sense_offset_sigma: 30 samples a corner | <= 15 mV | 7.07 mV (ff) | 6.99 to 7.07 | sa_offset | schematic | W | met |
+| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 (fs) to 260.1 (sf) | snm | schematic | W | met |
+| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 (sf) to 557.8 (ff) | write | schematic | W | met |
+| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 3.53 nA a bit | - | standby | schematic | W | **missed** |
+| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 2.00 pJ | - | macro | schematic | W | **missed** |
+| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic | W | met |
+| march_c_minus, model_split_agreement, model_read_failure, bist_* | | - | - | - | - | - | not built yet |
+| split_ceiling (own row, second review C4): split on the mean models | <= 15 % VDD | 47.9 % (fs) | 36.4 (sf) to 47.9 (fs) | split | schematic | S (= W) | **missed** |
+| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes (own rows) | 0 | 0 (tt) | - | macro | schematic | W | met |
+| read SNM at ff, 1.08 V, 85 C (a crossing outside the locked corners), worst of 30 | - | 115.7 mV | - | snm | schematic | X | recorded |
 
 Every row not met, and every part not built yet, is listed with its figure and reason
 in `signoff/pending`; the causes are in `notes/failures.md`.
@@ -87,23 +96,23 @@ items, `signoff/pending`, which CI prints on every run.
 
 The plan's design review found R1-R13; the second review's cases C1-C4 are in
 `doc/design_review.rst`. Each finding, the test or run that shows it, and its result in
-run W (schematic):
+runs W and S, and C where named (all schematic):
 
 | finding | shown by | result |
 |---|---|---|
-| R1 sae held until clk falls; precharge only with WL and sae low | macro bench: every dout toggles in each read, `r1_sae_early` (own row r1_sae_holds, tt); ctrl bench order checks | 0 errors at every corner; r1 0; ctrl order_errors 0 (tt) |
+| R1 sae held until clk falls; precharge only with WL and sae low | macro bench: every dout toggles in each read, `r1_sae_early` (own row r1_sae_holds, tt); ctrl bench order checks | 0 errors at every corner; r1 0; ctrl order_errors 0 (C) |
 | R2 one loop a cycle (`fired` latch) | macro bench `r2_wl_pulse_errors` (own row r2_one_wl_pulse, tt): word lines counted each cycle; read_energy | r2 0; read energy 2.0 pJ: missed (see R10) |
 | R3 isolation while sae or wen; dout_latch open only with sae | macro bench `r3_write_disturb` (own row r3_dout_holds_in_writes): each write lies between two reads of the complement | 0 at tt |
-| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 342.3 mV (sf, sample 15) over 100 samples |
+| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 342.4 mV (sf, sample 15) over 100 samples (S) |
 | R5 split about a tenth of VDD (0.08-0.16 VDD mean over corners) | split bench on the mean models, own row split_ceiling (<= 15 %) | **missed**: 36.4-47.9 % of VDD on the mean models (393-540 mV), mean over corners 41.7 %; listed |
 | R6 model's replica delay over the swing VDD - V_trip | model stage (row model_split_agreement) | not built yet; listed |
 | R7 self-test launches on the falling edge; short bridge delays | self-test stage (bist rows, march_c_minus) | not built yet; listed |
-| R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write (it rises during the clock-low half before each write); sae_pin bench: write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (0 errors); sae_pin figure printed at every corner; ctrl function_errors 0 (tt) |
+| R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write (it rises during the clock-low half before each write); sae_pin bench: write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (0 errors); sae_pin figure printed at every corner; ctrl function_errors 0 (C) |
 | R9 early sense must fail a read, judged robustly | sae_pin bench at every corner: a 0 and a 1 of one row with the same history; no figure unless the normal reads are right | met: 1 wrong bit at every corner; the reads with sae_tst low right |
 | R10 read energy: lean captures, din captured on writes only | macro bench read_energy (tt); clk_gate (gclk only in writes, ctrl bench) | **missed**: 2.00 pJ against 1.0 pJ; listed |
 | R11 simulation budgets | table of runs below | macro and split over their budgets; listed (bench_time) |
 | R12 standby: macro's vdd alone, lean latches | standby bench at ff, 1.32 V, 85 C | **missed**: 3.53 nA a bit against 2 nA a bit; listed |
-| R13 wl_en through a dummy latch-and-predecoder path | macro bench: W0-W2 to consecutive rows with differing data, every word read back; r2 counts each row's pulses; ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 188 ps after the last predecoded line (ctrl bench, tt) |
+| R13 wl_en through a dummy latch-and-predecoder path | macro bench: W0-W2 to consecutive rows with differing data, every word read back; r2 counts each row's pulses; ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 188 ps after the last predecoded line (C) |
 
 ## Runs
 
@@ -129,8 +138,6 @@ cores; the budgets are the plan's (R11), for one thread.
 
 CI wall time: the whole of run W, the `signoff run` that `make test` calls after the
 measurement tests, took 32 min 11 s on 8 cores (00:03:20 to 00:35:31); `.ci/run` adds
-the apt and venv set-up and prints its own wall time at the end of its log.
-
-A crossing outside the locked corners: read SNM at ff, 1.08 V, 85 C, worst of 30
-samples 115.7 mV (schematic; `signoff sim signoff/inval.toml snm --corner ff --at
-vdd=1.08 --at temp=85`).
+the apt and venv set-up and prints its own wall time at the end of its log: on a clean
+clone of commit 3f1cc1d with an empty HOME it took 1863 s on 8 cores and ended
+`SIGNOFF OPEN` with run W's figures.
