@@ -43,9 +43,11 @@ clk_e follows a copy of the capture's clock-to-q, the predecoder's inverter, a N
 an inverter, while the read decode ``rd`` is one NOR2 after the captured we. The ctrl
 bench (bench/ctrl.sp) runs a read with sae_tst high and then a write with it still high
 (order and function errors 0 at tt). The sae_pin bench (meas/pattern.py,
-``sae_pin``) follows its last early read, with sae_tst still high, by a write of the
-opposite value to another row, and reads that row back with sae_tst low; a lost write
-gives no figure, so the row ``sense_enable_pin_early`` fails.
+``sae_pin``) follows its first early read of row 0 (holding 0), with sae_tst still high,
+by a write of 1 to the same row; the last read of row 0, with sae_tst low, must see the
+1, and a lost write gives no figure, so the row
+``sense_enable_pin_early`` fails. The macro bench holds sae_tst high through every write
+(it rises in the clock-low half before each one): 0 wrong bits at every corner.
 
 C4. Nothing holds the split down to about a tenth of the supply
 ---------------------------------------------------------------

@@ -27,8 +27,9 @@ XMf1f f1b clkb vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
 XMt2n mb clk s vss sg13_lv_nmos w=0.45u l=0.13u ng=1      ; 3x min: charges I2's gate (~4 fF);
 *                                                            0.30 gave 330 ps fall at ss
 XMt2p mb clkb s vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-* I2: output driver, sized for the heaviest q load (en, ~18 fF): 270 ps clock-to-q at ss
-* (q falling, the slower edge) against the 0.35 ns budget
+* I2: output driver, sized for the heaviest q load (en, ~18 fF): 310 ps clock-to-q at ss,
+* 1.08 V, 85 C (en falling, the slower edge; 264 ps rising) against the 0.35 ns budget
+* (ctrl bench: signoff sim signoff/inval.toml ctrl --corner ss --at vdd=1.08 --at temp=85)
 XMi2n q s vss vss sg13_lv_nmos w=0.80u l=0.13u ng=1
 XMi2p q s vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1      ; L 0.15: half the leakage
 *                                                            with q low; q rising is the faster edge

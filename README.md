@@ -139,5 +139,5 @@ cores; the budgets are the plan's (R11), for one thread.
 CI wall time: the whole of run W, the `signoff run` that `make test` calls after the
 measurement tests, took 32 min 11 s on 8 cores (00:03:20 to 00:35:31); `.ci/run` adds
 the apt and venv set-up and prints its own wall time at the end of its log: on a clean
-clone of commit 3f1cc1d with an empty HOME it took 1863 s on 8 cores and ended
-`SIGNOFF OPEN` with run W's figures.
+clone of commit 9e6b98d with an empty HOME it took 1678 s on 8 cores (1863 s for commit
+3f1cc1d) and ended `SIGNOFF OPEN` with run W's figures.

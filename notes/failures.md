@@ -112,7 +112,8 @@ Cause: the bitlines of all 16 columns swing about 0.5 V before sense enable (see
 split entry) and are restored in precharge; ctrl draws 0.52 pJ a read and the clock and
 captures about 0.27 pJ in an idle cycle.
 Tried: lean input captures, din captured on writes only (clk_gate, R10).
-Open: listed in signoff/pending; it follows the split.
+Open: 2.00 pJ in the whole sign-off run after the later ctrl changes; listed in
+signoff/pending; it follows the split.
 Run: signoff sim signoff/inval.toml macro --corner tt
 
 ## standby bench: 3.53 nA a bit at ff, 1.32 V, 85 C (limit 2)
