@@ -59,7 +59,7 @@ Cdq qd vss 7.6f
 XMdan adb qd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMdap adb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 Cdab adb vss 1.8f  ; the second NAND3 input that a real complement line carries; clk_e's
-*                    minimum NAND input comes on top: adb a little later, margin, not less
+*                    small NAND input comes on top: adb a little later, margin, not less
 * The fourth input on top, tstb = !(sae_tst & rd), keeps wl_en low in a read with
 * sae_tst held high; in mission mode (sae_tst low) it is a constant high. The NMOS stack
 * is 0.60 um throughout, as the copied NAND3's lower devices, so the stack of four is not
@@ -68,20 +68,25 @@ XMdnx dnd tstb dnx vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnt dnx f_l dn1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnm dn1 clk dn2 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMdnb dn2 adb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
-XMdpx dnd tstb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMdpx dnd tstb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; as the copy's other PMOS: tstb
+*                                                          is static in mission mode
 XMdpt dnd f_l vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ; ends wl_en fast after done
 XMdpm dnd clk vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMdpb dnd adb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-* clk_e: the same NAND without tstb, at minimum size, and an inverter; it rises with
-* wl_en (or in its place, in a sae_tst read) and only gates tset
-XMent ent f_l en1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+* clk_e: the same NAND without tstb, small, and an inverter; it rises with wl_en (or in
+* its place, in a sae_tst read) and only gates tset (one 0.30/0.15 um gate pair, ~1 fF),
+* so it needs no drive; it adds ~1 fF to adb and f_l (margin, as Cdab says)
+XMent ent f_l en1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; 2x minimum for the stack of
+*                                                         three: clk_e's rise is the edge used
 XMenm en1 clk en2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMenb en2 adb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMept ent f_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMept ent f_l vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum: the rise only ends
+*                                                         clk_e, which no path waits on
 XMepm ent clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMepb ent adb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMecn clk_e ent vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMecp clk_e ent vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMecn clk_e ent vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum: ~1 fF load
+XMecp clk_e ent vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; 2x: clk_e's rise, the edge
+*                                                          that lets tset through
 * wl_en driver: the predecoder's line driver scaled by 2.5 for 2.5 times its load (17 row
 * NAND3 wl_en inputs at 1.8 fF and 32 um of wire, ~45 fF). The copy NAND above is not
 * scaled, so it drives 2.5x a real NAND3's load: that extra stage delay (and its fourth
@@ -101,20 +106,24 @@ XMrp2 rp we vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * ---------------------------------------------------------------- sae_tst gate
 * tstb = !(sae_tst & rd): the dummy NAND's fourth input (no word line in a sae_tst read)
-XMxn1 tstb sae_tst xn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMxn1 tstb sae_tst xn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; 2x minimum for the stack of
+*                                                  two; load XMdnx and XMdpx, ~1.5 fF
 XMxn2 xn1 rd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMxp1 tstb sae_tst vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMxp1 tstb sae_tst vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; 2x min: tstb rises with
+*                                                  rd's fall, a read into a write
 XMxp2 tstb rd vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * tset = sae_tst & rd & clk_e: only in a read, only once the captured we has settled
 * (clk_e rises after the copied latch and predecoder path, two stages after rd)
-XMtn1 tsb clk_e tn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMtn1 tsb clk_e tn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ; NAND3 stack at 2x minimum;
+*                                      its load is one inverter: only tset's fall matters
 XMtn2 tn1 rd tn2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMtn3 tn2 sae_tst vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMtp1 tsb clk_e vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMtp1 tsb clk_e vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; minimum PMOS: tsb rising ends
+*                                                         tset, after fired holds itself
 XMtp2 tsb rd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMtp3 tsb sae_tst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMtin tset tsb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMtip tset tsb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMtip tset tsb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; 2x: tset's rise sets fired
 
 * ---------------------------------------------------------------- fired latch
 * Two copies of one static complex gate, both set by done (or tset) and held by fired:

@@ -140,4 +140,7 @@ CI wall time: the whole of run W, the `signoff run` that `make test` calls after
 measurement tests, took 32 min 11 s on 8 cores (00:03:20 to 00:35:31); `.ci/run` adds
 the apt and venv set-up and prints its own wall time at the end of its log: on a clean
 clone of commit 9e6b98d with an empty HOME it took 1678 s on 8 cores (1863 s for commit
-3f1cc1d) and ended `SIGNOFF OPEN` with run W's figures.
+3f1cc1d) and ended `SIGNOFF OPEN` with run W's figures. On a clean clone of commit
+7df56d6 in /tmp, with an empty HOME, it took 1557 s and ended `SIGNOFF OPEN` with the
+same figures (standby 3.53 nA, read energy 2.00 pJ, split 36.4-47.9 % of VDD, as run S);
+there the lock check printed N/A, as no locked limits lie beside such a clone.
