@@ -25,6 +25,7 @@ sa_offset: sense-amplifier input offset by bisection of the bitline split, resol
 .include spice/sense_amp.sp
 .include spice/dout_latch.sp
 .include spice/write_driver.sp
+.include spice/cdev.sp
 
 Vdd vdd 0 {vdd}
 Vio vddio 0 {vdd}
@@ -38,21 +39,22 @@ Vblb vblb 0 PWL(0 {vdd} 1n {vdd})
 Rbl  vbl  bl  1k
 Rblb vblb blb 1k
 * bitline: 32 um of Metal2 wire (6.4 fF) and 16 cell access drains (0.18 fF each, the
-* kit's junctions at bl = vdd - 50 mV): 9.3 fF. Precharge, write driver and sense
-* amplifier add their own (0.8, 0.55 and, with iso low, 11.4 fF): about 22 fF in a read.
+* kit's junctions at bl = vdd - 50 mV): 9.3 fF. The development capacitance (cdev, 16.9
+* fF), precharge, write driver and sense amplifier add their own: about 33 fF in a read.
 Cbl  bl  0 9.3f
 Cblb blb 0 9.3f
-* sense enable and iso (= sae or wen, made in ctrl) with the edges of the macro: sae from
-* a buffer of ctrl's driver strength (9 um PMOS) into this amplifier and latch plus the
-* other 15 columns' sae gates (15 x 3.4 fF) and 8.3 fF of wire; iso from a 2 um stage into
-* this isolation pair plus 15 others (15 x 1.6 fF) and 8.3 fF of wire. iso falls 0.1 ns
-* after sae, as in ctrl.
+Xcd bl blb 0 cdev
+* sense enable and iso (= sae or wen, made in ctrl) with the edges of the macro: both rise
+* together from buffers of about ctrl's driver strength (10 and 14 um PMOS); sae into this
+* amplifier and latch plus the other 15 columns' sae gates (15 x 1.8 fF) and 8.3 fF of
+* wire, iso into this isolation pair plus 15 others (15 x 3.0 fF) and 8.3 fF of wire. iso
+* falls 0.1 ns after sae, as in ctrl.
 Vsae sae_in 0 PWL(0 0 0.35n 0 0.40n {vdd})
 Xbsae sae sae_in vddio 0 sg13g2_buf_8
-Csae sae 0 59f
+Csae sae 0 35f
 Viso iso_in 0 PWL(0 0 0.35n 0 0.40n {vdd})
-Xbiso iso iso_in vddio 0 sg13g2_buf_2
-Ciso iso 0 32f
+Xbiso iso iso_in vddio 0 sg13g2_buf_8
+Ciso iso 0 53f
 * write driver idle: din and wen low from one buffer
 Vwen wen_in 0 0
 Xbwen wen wen_in vddio 0 sg13g2_buf_1
@@ -64,8 +66,9 @@ Xdl q qb sae dout vdd 0 dout_latch
 * next stage: a flip-flop D input and 10 fF of wire
 Xff ffq ffqn 0 dout vddio vddio 0 sg13g2_dfrbp_1
 Cdw dout 0 10f
-* dout latch starts at 0; the buffered controls start low (a faster operating point)
-.ic v(dout)=0 v(sae)=0 v(iso)=0 v(pre_n)=0
+* dout latch starts at 0 (its SR latch reset: m low, mb high); the buffered controls start
+* low (a faster operating point)
+.ic v(dout)=0 v(xdl.m)=0 v(xdl.mb)={vdd} v(sae)=0 v(iso)=0 v(pre_n)=0
 
 .control
 set num_threads=1

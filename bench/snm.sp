@@ -20,7 +20,7 @@ Xbwl wl wlin vddio 0 sg13g2_buf_1
 * precharged bitlines
 Rbl bl vdd 1k
 Rblb blb vdd 1k
-X1 bl blb wl vdd 0 bitcell
+X1 bl blb wl vdd 0 0 bitcell
 * loop breakers on the storage nodes
 Vfq fq 0 0
 Rfq fq x1.q 1m

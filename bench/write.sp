@@ -22,7 +22,7 @@ Vdbl vdd bls 0
 Rbl bls bl 1k
 Vdblb vdd blbs 0
 Rblb blbs blb 1k
-X1 bl blb wl vdd 0 bitcell
+X1 bl blb wl vdd 0 0 bitcell
 .nodeset v(x1.q)={qset*vdd} v(x1.qb)={(1-qset)*vdd}
 
 .control

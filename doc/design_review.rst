@@ -13,22 +13,25 @@ offset (say 50 mV). The offset row judges sigma only, and the split row's least 
 can still pass, while the bad data value keeps only a few sigma of margin and the model,
 which assumes a zero mean, reports a failure rate orders of magnitude too low.
 
-Status: not built yet, listed in signoff/pending (keys ``drawn_core`` and ``model``).
-The rule for those parts: the extracted amplifier's offset on the mean models gets its
-own row in ``signoff/core.toml`` (a few mV), and the model takes both the mean and the
-sigma of the offset from the sense-amplifier runs. On the schematic the pair is exactly
-symmetric, so such a row would pass by construction today and is not added before the
-drawn core that it guards.
+Status: the drawn core is built (``layout/core.tcl``) and ``signoff/core.toml`` holds the
+row ``drawn_sense_offset``: the extracted amplifier's offset on the mean models, at most
+2 mV, at every corner; the planted layout fault (``tests/faults/sa_pair_asymmetric.patch``,
+the sense pair's cross-coupling drawn 1.1 um longer on q) fails it. Two more rows on the
+drawn core, ``replica_kick`` and ``precharge_kick`` (at most 1 mV), hold the data
+bitlines' couplings equal: a first drawing coupled bl, not blb, 0.4 fF to rbl, which gave
+the drawn column a 10.8 mV systematic offset at every read (found in the split bench on
+the extracted core, mended by shields). The model's use of the offset's mean and sigma is
+not built yet (pending key ``model``).
 
 C2. The core is checked only as separate leaf cells
 ---------------------------------------------------
 Leaf cells can each pass DRC and LVS while the abutted core breaks well or metal
 spacing, or shorts or opens rbl between cells; wiring between leaves is never extracted.
 
-Status: not built yet, listed in signoff/pending (key ``drawn_core``). The rule for
-that part: one drawn core cell holding the wired replica column, detector and data-column
-blocks goes through DRC, LVS and extraction, and its netlist runs in the split and macro
-benches.
+Status: built. ``inval_core`` (the replica column, its detector and column 0's bitline
+periphery, wired) goes through DRC, LVS and C-only extraction in ``signoff/core.toml``
+beside each drawn block, and ``signoff/inval.toml`` lists it with its layout: the macro,
+split and sae_pin benches run its extracted netlist, the rest schematic.
 
 C3. With sae_tst high, a write that follows a read can be lost
 --------------------------------------------------------------
@@ -56,6 +59,8 @@ path, makes the split several times larger than intended: every row still passes
 the bitlines swing (and cost energy) far beyond the design's aim.
 
 Status: a row of the project's own configuration, ``split_ceiling``: the split bench
-prints ``split_pct_vdd`` and the row holds it at 15 % of the supply or less on the mean
-models at every corner. The first-cut circuit misses it; the figures and the cause are
-in signoff/pending and notes/failures.md.
+prints ``split_max_pct_vdd`` (the larger of its two reads) and the row holds it at 15 % of
+the supply or less on the mean models at every corner; a second row, ``bitline_floor``,
+holds the read bitline at 75 % of the supply or more. The revised read loop (rwl led by a
+chain of copies of the detector-to-word-line-end gates, k = 6, C_dev, the word line ended
+two gates after fired) meets both; the figures are in the README.

@@ -117,19 +117,25 @@ def read_snm(path):
     return min(q0, q1), q0, q1, vs
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def report(argv, file, what, figure, collapsed):
+    """A butterfly post step: the file named in argv (or $SIGNOFF_DIR/file), its two
+    lobes and `figure = SNM in mV`; exit 1 and no figure if the file is not right."""
     try:
-        path = argv[0] if argv else env_path(FILE)
+        path = argv[0] if argv else env_path(file)
         snm, q0, q1, vs = read_snm(path)
     except WaveError as e:
-        print(f"ERROR: read SNM: {e}", file=sys.stderr)
+        print(f"ERROR: {what}: {e}", file=sys.stderr)
         return 1
     if min(q0, q1) <= 0.0:
-        print("note: a lobe has collapsed: the read leaves one stable state", file=sys.stderr)
+        print(f"note: a lobe has collapsed: {collapsed}", file=sys.stderr)
     print(f"* lobes at {vs:.3f} V: q = 0 {q0*1e3:.1f} mV, q = 1 {q1*1e3:.1f} mV")
-    print(f"read_snm_mv = {snm*1e3:.1f}")
+    print(f"{figure} = {snm*1e3:.1f}")
     return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return report(argv, FILE, "read SNM", "read_snm_mv", "the read leaves one stable state")
 
 
 if __name__ == "__main__":

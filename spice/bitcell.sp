@@ -7,22 +7,25 @@
 * 1.2 nA at 0.15/0.18, ff 85 C 1.32 V) and least at W = 0.20 um, so every NMOS is at
 * L = 0.13 um; a longer L pays off on the PMOS only. Access devices conduct
 * about 32 uA (ss) to 100 uA (ff) into a bitline at vdd.
-.subckt bitcell bl blb wl vdd vss
+* Ports: vss is the cells' source (the array source vssa in the macro, raised in standby
+* by spice/array_foot.sp); sub is the NMOS bodies, the p-substrate, at vss.
+.subckt bitcell bl blb wl vdd vss sub
 * access: W = 0.20 um is the least-leaking NMOS width (0.42 nA off at ff 85 C, against
 * 0.52 nA at 0.15 um) and drives only 7 % more than 0.15 um; L = 0.13 um for current
-XMpg1 bl  wl q   vss sg13_lv_nmos w=0.20u l=0.13u ng=1
-XMpg2 blb wl qb  vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+XMpg1 bl  wl q   sub sg13_lv_nmos w=0.20u l=0.13u ng=1
+XMpg2 blb wl qb  sub sg13_lv_nmos w=0.20u l=0.13u ng=1
 * pull-down: cell ratio 2 (W 0.40 against 0.20, equal L) for read SNM at fs; L = 0.13 um
 * because a longer NMOS leaks more here
-XMpd1 q   qb vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
-XMpd2 qb  q  vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+XMpd1 q   qb vss sub sg13_lv_nmos w=0.40u l=0.13u ng=1
+XMpd2 qb  q  vss sub sg13_lv_nmos w=0.40u l=0.13u ng=1
 * pull-up: minimum W, L = 0.35 um: W/L 0.43 against the access device's 1.54 keeps the
 * write margin at sf cold, and cuts its off current to 0.19 nA (0.70 nA at L = 0.13 um)
 XMpu1 q   qb vdd vdd sg13_lv_pmos w=0.15u l=0.35u ng=1
 XMpu2 qb  q  vdd vdd sg13_lv_pmos w=0.15u l=0.35u ng=1
-* wire estimates (notes/design.md): 2.0 um of bitline and 2.6 um of word line at
-* 0.2 fF/um; drop once drawn
-Cbl  bl  vss 0.4f
-Cblb blb vss 0.4f
+* wire estimates: 2.6 um of word line at 0.2 fF/um, and the bitline's from the drawn
+* replica cell of the same pitch (2.18 um tall, extracted: 0.51 fF a cell on rbl, with
+* its coupling to the cell's own nodes; signoff/core.toml, core_rbl bench)
+Cbl  bl  vss 0.51f
+Cblb blb vss 0.51f
 Cwl  wl  vss 0.52f
 .ends bitcell

@@ -6,7 +6,7 @@ import pytest
 from meas.cycles import (energy_per_cycle, read_errors, wl_pulse_errors, windows,
                          write_disturb)
 from meas.pattern import Cycle
-from meas.split import splits
+from meas.split import figures, reads
 from meas.wave import WaveError
 
 VDD = 1.0
@@ -73,17 +73,25 @@ def test_write_disturb():
     assert write_disturb(T, [steady, dip], wins, cyc, VDD) == 1
 
 
+def split_wave(sae, bl, blb):
+    """A split waveform with iso 0.1 ns before sae and the latch nodes on the bitlines."""
+    iso = square(T, [1.9 * NS, 11.9 * NS], 2.1 * NS)
+    return {"time": T, "v(clk)": CLK, "v(sae)": sae, "v(iso)": iso, "v(xcol.bl)": bl,
+            "v(xcol.blb)": blb, "v(xcol.q)": bl, "v(xcol.qb)": blb}
+
+
 def test_split_sign_and_least():
     cyc = [Cycle("R", 0, 1), Cycle("R", 1, 0)]
-    wins = windows(T, CLK, VDD, 2)
     sae = square(T, [2 * NS, 12 * NS], 2 * NS)
-    bl = np.ones_like(T)
-    blb = np.where(T < 10 * NS, 0.9, 1.0)          # a 1 read with 100 mV
-    bl2 = np.where(T < 10 * NS, 1.0, 0.85)         # then a 0 read with 150 mV
-    sp = splits(T, sae, np.minimum(bl, bl2), blb, wins, cyc, VDD)
-    assert sp == pytest.approx([0.1, 0.15], abs=1e-3)
-    # the lines swapped: both reads split the wrong way, so both come out negative
-    sp2 = splits(T, sae, blb, np.minimum(bl, bl2), wins, cyc, VDD)
-    assert max(sp2) < 0
+    bl = np.where(T < 10 * NS, 1.0, 0.85)          # a 0 read with 150 mV in cycle 1
+    blb = np.where(T < 10 * NS, 0.9, 1.0)          # a 1 read with 100 mV in cycle 0
+    rs = reads(split_wave(sae, bl, blb), cyc, VDD)
+    assert [r["split_sae"] for r in rs] == pytest.approx([0.1, 0.15], abs=1e-3)
+    assert figures(rs, VDD)["split_mv"] == pytest.approx(100, abs=1)
+    # the lines swapped: both reads split the wrong way, and no figure comes out
+    rs2 = reads(split_wave(sae, blb, bl), cyc, VDD)
+    assert max(r["split_sae"] for r in rs2) < 0
     with pytest.raises(WaveError):
-        splits(T, np.zeros_like(T), bl, blb, wins, cyc, VDD)
+        figures(rs2, VDD)
+    with pytest.raises(WaveError):
+        reads(split_wave(np.zeros_like(T), bl, blb), cyc, VDD)

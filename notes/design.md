@@ -9,64 +9,138 @@ computes junction areas (as/ad/ps/pd) from w and ng when they are not given.
 - Metal2 and Metal1 wire at 0.2 fF/um. Per cell: 0.4 fF on bl and on blb, 0.52 fF on wl.
   These capacitors sit in the bitcell (and replica_cell) file, so a drawn cell drops them.
 - Bitline: 16 cells, about 32 um: 6.4 fF of wire plus 16 drains, precharge, write
-  driver and sense-amplifier isolation drains.
+  driver and sense-amplifier isolation drains, the sense latch node while iso is low
+  (C_q 5.6 fF with its dout latch inputs, AC at tt, iso high) and C_dev (cdev, a kit
+  MIM of 16.9 fF): about 33 fF in a read.
 - Sense-enable line: 16 amplifiers across 16 x 2.6 = 42 um: 8.3 fF of wire, in ctrl's file
   beside the sae driver.
 
 ## Leaf blocks (spice/, one subcircuit a file, ports in this order)
 | block | ports |
 |---|---|
-| bitcell | bl blb wl vdd vss |
-| replica_cell | rbl rwl vdd vss |
+| bitcell | bl blb wl vdd vss sub |
+| replica_cell | rbl rwl vdd vss sub |
 | replica_det | rbl done vdd vss |
 | precharge | bl blb pre_n vdd |
+| cdev | bl blb vss |
 | sense_amp | bl blb sae iso q qb vdd vss |
 | dout_latch | q qb sae dout vdd vss |
 | write_driver | bl blb din wen vdd vss |
 | predec2to4 | a1 a0 en y0 y1 y2 y3 vdd vss |
-| wl_driver | p q wl_en wl vdd vss |
+| wl_driver | p q wl_en nf wl vwl vdd vss |
 | in_latch | d clk q vdd vss |
+| din_latch | d clk q vdd vss |
 | clk_gate | clk en we gclk vdd vss |
-| ctrl | clk en we done sae_tst wl_en rwl pre_n sae iso wen vdd vss |
+| ctrl | clk en enp we done sae_tst wl_en nf vwl rwl pre_n sae iso wen vdd vss |
+| array_foot | vssa en aon vdd vss |
+| bl_wire | bl blb |
+| inval_core (drawn) | rbl rwl done pre_n bl blb din wen sae iso q qb vdd vssa vss |
 
 clk_gate is the clock gate of the 16 din captures: gclk pulses with clk only in a cycle
 whose raw en and we are both 1 (a latch transparent while clk is low holds en & we, and
-an AND with clk), so din is captured on writes only (R10).
+an AND with clk), so din is captured on writes only (R10), by din_latch, a lean capture
+whose hold against the macro's clk stays inside the plan's 0.2 ns though gclk comes
+later than clk (bench/capture.sp).
 
 ## Signal conventions
-- `en`, `we` at ctrl are the captured values (in_latch outputs), stable from one
-  clock-to-q after the rising edge until the next.
+- `we` at ctrl is the captured value (an in_latch output), stable from one clock-to-q
+  after the rising edge until the next; ctrl's `en` is aon, the captured en once the
+  array footer's gate has risen (spice/array_foot.sp), and `enp` the en pin itself,
+  which only the dummy path's copy of the capture takes.
 - `pre_n` low = precharge on. `sae` high = sense enable. `iso` high = isolation PMOS off
   (bitlines cut from the latch). `wen` high = write driver on. `wl_en` high lets the
-  decoded row rise. `done` high = replica bitline has fallen past the detector's trip.
-- Predecoded lines are active high; the row NAND3 takes (p, q, wl_en).
+  decoded row rise. `nf` ("not fired") low = the replica has fired: every row driver
+  ends its word line. `done` high = replica bitline has fallen past the detector's trip.
+- Predecoded lines are active high; the row NAND4 takes (p, q, wl_en, nf).
 
 ## The cycle (clock high: access; clock low: precharge)
-1. clk rises; in_latch captures a, din (writes only), en, we. With en = 1, pre_n rises
-   (precharge off) before any word line rises.
-2. wl_en rises only after the predecoded lines have settled: it comes through a dummy
-   path built from the same gates as in_latch's clock-to-output path and the
-   predecoder. rwl (reads only) comes through a wl_driver of the same kind and load as
-   a row's.
-3. Read: the cell pulls bl or blb down; k replica cells pull rbl down k times faster;
-   replica_det fires done at its trip V_trip, when the data bitlines have split by
-   about (VDD - V_trip)/k.
-4. done sets the `fired` latch in ctrl: wl_en falls (WL and rwl fall) and sae rises
-   through one sized stage. iso = sae or wen cuts the bitlines from the latch.
-   dout_latch follows q/qb only while sae is high. sae holds until clk falls (R1), and
-   fired cannot be set twice in one clock-high phase (R2).
-5. clk falls: sae falls, dout_latch holds; once WL, rwl and sae are low, pre_n falls and
-   restores bitlines, rbl and the latch nodes; done falls and fired clears while clk is
-   low. Precharge is reset-dominant.
-6. Write: rwl stays low; wen turns the write driver on; the word line stays high until
-   clk falls; sae stays low, iso stays high (R3).
-7. en = 0: no WL, no replica, no sae; precharge stays on; dout holds.
+1. clk rises; in_latch captures a, en, we, din_latch din (writes only). With en = 1,
+   pre_n rises (precharge off) one copied clock-to-q later, before any word line rises.
+2. The dummy path (a copy of in_latch's clock-to-q path and of the predecoder's slowest
+   path, whose d is the en pin inverted, so only in an access cycle) brings adb up once
+   a newly captured address is predecoded. rwl (reads only:
+   rdt = en & !we & !sae_tst) rises one row driver after adb. The rows wait for the dummy
+   NAND (dnd, gated by go = en & !(sae_tst & rd)) and ctrl's lead chain: copies of the
+   detector's last stage, of the fired gate nf and of the row driver's kill device,
+   scaled to 0.3 with 0.3 of their loads, into wl_en. So the data word line rises about
+   one detector-to-word-line-end delay after rwl (130 ps at ff to 330 ps at ss): the
+   replica's own discharge hides inside the rows' decode, and the fixed path after it is
+   cancelled by copies of the same gates (R14, R21).
+3. Read: the cell discharges bl or blb, k = 6 replica cells discharge rbl (both carry
+   C_dev); replica_det's first inverter (about 0.6 VDD) starts done, two more inverters
+   drive it.
+4. done sets the fired gates: nf falls and every row driver ends its word line two gates
+   later (nd, then the word-line inverter; R15), rwl too. f_n, in parallel, fires sae and
+   iso two inverters later, so sense enable comes after the word line has ended and the
+   latch nodes, which trail the bitlines through the isolation devices, have caught up
+   (R20); iso and sae rise within a few ps of each other (R16). sae holds until clk
+   falls; dout_latch takes q/qb only while sae is high (R1, R3); fired cannot be set twice
+   in one clock-high phase (R2).
+5. clk falls: sae falls, dout_latch holds; with wl_en (delayed), rwl and sae low, pre_n
+   falls and restores the bitlines, rbl and the latch nodes (iso reopens after sae_b
+   rises); done falls and the fired gates reset while clk is low. Precharge is
+   reset-dominant.
+6. Write: rdt is low, so rwl stays low and nothing fires; wen turns the write driver on;
+   the word line stays high until clk falls (wl_en falls); sae stays low, iso stays high
+   (R3).
+7. en = 0: the dummy path's copy holds adb low and go is low: no wl_en, no rwl, no word
+   line, no sae; precharge stays on; dout holds. This is standby; the array footer lets
+   the cells' source vssa rise once the captured en has fallen.
 
-sae_tst sets `fired` like done, but only in a read cycle while clk is high, and only
-once clk_e, a small copy of the delayed clock that times wl_en, has risen, so that the
-captured en and we have settled: the read-then-write race with sae_tst held high cannot
-set fired in a write. In a read with sae_tst already high at the edge, wl_en does not
-rise at all (a fourth input of its NAND is !(sae_tst & rd)): sense enable fires on
-precharged bitlines with no split, and the read fails (row sense_enable_pin_early). An
-edge of sae_tst later in the cycle fires sae earlier than the replica would, on a split
-that has had less time to grow: the margin shmoo.
+sae_tst sets the fired gates like done, but only in a read cycle while clk is high, and
+only once clk_e, a small copy of the dummy NAND, has risen, so that the captured en and
+we have settled (case C3). In a read with sae_tst already high at the edge, go and rdt
+are low: no word line, no rwl; sense enable fires from tset on bitlines with no split and
+the read fails (row sense_enable_pin_early). An edge of sae_tst later in the cycle fires
+sense enable earlier than the replica would: the margin shmoo.
+
+## The split at sense enable, as measured
+The split bench's mean-model waveforms with rwl, rbl, the detector's first stage and done
+saved as well (a one-off copy of bench/split.sp with more nodes saved; the analysis
+script is not kept), on the extracted core: t_rep is rwl's 50 % to the detector's first
+stage at 50 %; the replica term is the read bitline's fall over t_rep from its own word
+line's 50 %, as if rwl and the word line rose together; the rest is the split at sense
+enable less that term (the fixed path after the detector's first stage, less rwl's
+lead). Reads of a 0 (row 0) and of a 1 (row 1), each on a fully loaded word line; k = 6
+replica cells, the detector's first PMOS 1.4 um.
+
+| corner | lead (ps) | t_rep (ps) | replica term (% VDD) | rest (% VDD) | split (% VDD) |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 199-201 | 193-194 | 12.6-12.8 | -0.6 to -0.5 | 12.0-12.2 |
+| ss, 1.08 V, 85 C | 319-324 | 346 | 13.7-14.1 | -0.8 | 12.9-13.3 |
+| ff, 1.32 V, -40 C | 133-136 | 116-117 | 10.6-11.1 | -0.3 | 10.3-10.8 |
+| sf, 1.08 V, -40 C | 252-262 | 264-268 | 12.6-13.6 | -0.9 to -0.8 | 11.8-12.7 |
+| fs, 1.08 V, 85 C | 253-259 | 244-245 | 13.2-13.8 | -0.6 | 12.6-13.2 |
+
+The replica term carries the split: at least 0.126 VDD at the worse skew (sf), 0.106 at
+ff, and the split at the 1.08 V corners is 0.118-0.133 VDD, a mean of 0.123-0.131 VDD
+for each corner's two reads, as the plan asks (first term >= 0.11 VDD at the worse
+skew; the mean 0.12-0.14 VDD at the 1.08 V corners). The rest is slightly negative,
+-0.3 to -0.9 % of VDD: rwl's lead is a little longer than the fixed path after the
+detector, so the word line ends a few picoseconds before the replica's own delay would.
+The bench's own figures at these settings (split_max_pct_vdd 10.8-13.3 %, floor
+82.7-85.1 % of VDD) are the split bench's run on the same tree.
+
+## Read energy: what the netlist's capacitances give, and what was measured
+Each line that swings in a read, C x swing x VDD at tt (1.2 V), from the netlist's gate
+widths at about 1.5 fF/um and the wire estimates beside the drivers:
+
+| share | lines | C (fF) | swing | fJ |
+|---|---|---|---|---|
+| bitlines and rbl | 16 x 33 fF at 0.15 VDD; rbl ~42 fF, full swing | 528 + 42 | 0.15 / 1.0 | 114 + 60 |
+| sense latch nodes | 16 x C_q 5.6 fF, restored from the bitlines | 90 | 1.0 | 129 |
+| sae and iso | sae ~50 fF, iso ~40 fF, their drivers' gates ~25 fF | 115 | 1.0 | 166 |
+| ctrl's other lines | nf ~40, wl_en ~30, pre_n ~37, rwl ~25, lead chain ~20, dummy path ~15 | 167 | 1.0 | 240 |
+| decoder and word line | two predecoded lines 2 x 16 fF, one word line 25 fF | 57 | 1.0 | 82 |
+| dout | 8 of 16 bits rise into ~14 fF | 112 | 1.0 | 161 |
+| total | | | | 952 |
+
+Measured (macro bench, tt, the shares each leaf kind draws from its own supply branch,
+with the extracted core): 1.59 pJ a read: ctrl 0.72, precharge 0.27 (15 columns'
+bitlines and the latch nodes restored through the isolation devices), dout_latch 0.26,
+inval_core 0.12 (the replica column, rbl, the detector and column 0's periphery),
+sense_amp 0.08, predecoders 0.05, captures 0.04 (a, en, we) and 0.02 (din), word-line
+drivers 0.02, clock gate 0.01. The difference from the sum above is short-circuit
+current in the wide drivers and the internal nodes of the latches
+and gates, which the sum leaves out. ctrl misses its share (0.18 in the plan) most; the
+dout latch's internal nodes cost about 13 fJ a changing bit beyond its output load.

@@ -142,3 +142,171 @@ Cause: the same 13 unset cells; with mismatch drawn they tip from mid-supply at 
 times, and one such flip met the clock buffer's edge.
 Fix: the column cells all set at power-up (above).
 Run: signoff sim signoff/inval.toml split --corner tt (20 samples)
+
+## split bench: the replica did not stop the bitline (first circuit: 36-48 % of VDD)
+Cause: rwl rose with (or after) the data word line, and the whole path after the
+replica (detector, fired latch, sae driver, then the word line's end through wl_en and
+the row NAND) let a 16-row bitline at 1-3 mV/ps fall to 0.
+Fix (revised design): k = 5 replica cells and C_dev (a kit MIM, 16.9 fF) on every bitline
+and on rbl; rwl rises one row driver after the dummy path's adb, while the rows wait for
+a lead chain of copies of the detector's last stage, the fired gate and the kill device;
+a three-inverter detector; the word lines end two gates after the fired gate nf (a NAND4
+row driver with nf on top); sense enable two inverters after its own fired gate, after
+the word line has ended. Tuning steps, all on the split bench's mean models at five
+corners: lead from a buffered wl_en only (14.8-16.9 %), a header kill (vwl discharged
+through the row's PMOS: word line 110 ps late), a shared NAND foot (the kill PMOS had to
+lift the whole stack: 160 ps), the NAND4 with nf on top (floor 73-79 %), nf's gate 2x
+(floor 78-83 %), then k, rwl's lead and the detector's trip for 11.8-14.1 %.
+Run: signoff sim signoff/inval.toml split --corner tt,ss,ff,sf,fs --samples 0
+
+## split bench: rwl 70 ps later in the first read after an idle cycle
+Cause: rwl's read input, a NOR3 of !en, we and sae_tst with a 3-PMOS stack, settled after
+adb only when en had just risen: the split of that read and of the next differed by 2 %.
+Fix: rdt = NAND3(en, !we, !sae_tst) and an inverter: ready before adb in every read.
+Run: the split bench at tt (reads of rows 0 and 1, the first after an idle cycle).
+
+## split bench: the second read was on a word line with one cell
+Cause: the short read path loaded only row 0 with the other 15 cells, so row 1's word
+line rose far faster and its read looked different from row 0's.
+Fix: rows 0, 1 and 2 (every row the split and sae_pin benches read) carry their 15
+other cells (bench/gen_decks.py, LOADED_ROWS).
+
+## split bench: the latch held 55-60 % of the bitline split when iso closed
+Cause: q trails bl through the isolation device (R_iso C_q, about 17 ps with 1.0 um
+devices), and while iso rose the bitline kept falling and iso's edge kicked q and qb.
+Fix: sense enable and iso two inverters after the fired gate, after the word line has
+ended: the latch now holds 83-90 % of the split at iso's rise (lag 1.2-3.2 % of VDD,
+against the plan's 2 %: 0.5 um isolation devices, chosen for energy).
+Run: signoff sim signoff/inval.toml split --corner tt,ss,ff,sf,fs
+
+## split bench: droop 4.7-4.9 % at ss in the second read
+Cause: at the 5 ns period the first read's precharge was not over: sae fell 0.83 ns
+after the clock (a 0.6 um NMOS on 48 fF behind two inverters), iso reopened 1.74 ns
+after it, and q, discharged to 0, drew bl down when the next cycle began.
+Fix: sae's NMOS 1.2 um, sxb's PMOS 2 um, iso's NMOS stack 1.5 um: pre_n falls 0.96 ns
+after the clock's fall at ss, droop 0.04 % at every corner.
+Run: signoff sim signoff/inval.toml split --corner ss --samples 0
+
+## split bench: fs sample 4 stopped with "Timestep too small" as the latch regenerated
+Cause: ngspice's default largest step is the 200 ps print step.
+Fix: a 100 ps cap on the step in the read-path decks (split, sae_pin), same run time.
+Run: signoff sim signoff/inval.toml split --corner fs (20 samples)
+
+## dout_latch: 35 fJ a read, 0.55 pJ of the macro's read energy
+Cause: NOR set and reset stages with 1 um PMOS, mutual pull-downs and a keeper on the
+storage node, all toggling on every read and conducting while q and qb fell slowly.
+Fix: skewed input inverters into NAND2s gated by sae (one shared sae foot), a NAND SR
+latch and the output inverter: 25 fJ a changing read, 0.38 pJ in the macro. The
+sa_offset bench then set the latch's reset state (m, mb) instead of dout.
+Run: signoff sim signoff/inval.toml macro --corner tt --samples 0; sa_offset at five
+corners (offset sigma 10.6-10.8 mV, dout_ps 265-645 ps).
+
+## macro bench: read energy against 1.0 pJ (attempts of the revised design)
+1. Loop repair (bitlines stop at 13 %, C_dev, kill on nf): 1.95 pJ (ctrl 0.75,
+   dout_latch 0.55, precharge 0.37).
+2. Lean dout latch, isolation devices 0.5 um, sae and iso drivers 6 and 7 um, kill PMOS
+   0.6 um: 1.63 pJ.
+3. Lead chain scaled to 0.3 with its loads, nf's gate 7 um: 1.61 pJ (ctrl 0.63,
+   dout_latch 0.38, precharge 0.35, sense_amp 0.08, the rest 0.18).
+Analysis: the lines that must swing in a read (notes/design.md) already sum to about
+0.95 pJ at the netlist's capacitances; short-circuit current and internal nodes add the
+rest. Open: listed in signoff/pending with the figure.
+Run: signoff sim signoff/inval.toml macro --corner tt --samples 0
+
+## standby bench: 3.83 nA a bit at ff, 1.32 V, 85 C with the revised read path (limit 2)
+Cause: the cell floor (1.41 nA, 251 nA in all, and 159 nA more through the bitlines),
+and the revised ctrl's wide drivers off in standby (sae 6 um, iso 7 um, pre_n, the word-
+line inverters). The run also started some of the time from an access state: the
+operating point may leave the en capture holding 1.
+Fix: an array-source footer (spice/array_foot.sp, 64 um, with a diode clamp) holds the
+cells' and replica cells' source vssa at 0.21-0.32 V in standby; the cells' NMOS bodies
+moved to their own pin on vss (the substrate), so the raised source also raises the off
+pull-down's threshold (0.45 nA a cell at ff, 85 C, against 0.80 with the bodies on the
+source); long-L headers, off while en is low, on the sae, iso and pre_n drivers and on
+the 17 word-line inverters; the benches start with the en capture at 0 (standby).
+Result: 1.79 nA a bit (leaf kinds: in_latch 108, bitcell 116, ctrl 82, precharge 44,
+dout_latch 34, replica_det 22, predec2to4 14, wl_driver 13).
+Run: signoff sim signoff/inval.toml standby --corner ff (1.32 V, 85 C)
+
+## split bench: the first read after a standby split 15.8 % and rwl overlapped precharge
+Cause: the footer took vssa down from its standby level while pre_n was already rising
+and rwl rising: the cells' low nodes, falling with vssa, pulled both bitlines 50-70 mV
+down, and the replica fought the precharge.
+Fix: ctrl's en is the footer's gate (the captured en two stages later): precharge, rwl
+and the word lines wait for the footer in the first access after a standby (the word
+line 200 ps later at tt); 13.1 % and no overlap. The droop figure is now taken from
+sense enable to the clock's fall (a dip that precharge restores before the read is not
+the latch's droop, R16).
+Run: signoff sim signoff/inval.toml split --corner tt --samples 0
+
+## benches: the operating point held the array source at vss
+Cause: every cell's two nodes were set by .ic; the low node set to 0 V clamps vssa to 0
+during the operating point, so no bench started from the settled standby level.
+Fix: only a cell's high node is set (bench/gen_decks.py, cell_ic); the low node sits on
+vssa through its pull-down, and the operating point finds the settled level (0.17 V in
+the split bench's read path at tt). The 45 load cells of the short read path are set
+too: unset, they sat at mid-supply and fed vssa microamps.
+Run: the split bench at tt, every node saved (a one-off copy of the deck).
+
+## macro bench at ss, sample 2: not finished after 30 minutes in a whole run
+Cause: the machine ran the whole sign-off beside other simulations (load 9-10 on 8
+cores); the macro runs took 743-1798 s each instead of about 10 minutes.
+Fix: none in the design; the whole run is repeated on a machine doing nothing else.
+Run: .ci/run on a clean clone of the first repaired read path with the array footer (not landed as such).
+
+## drawn core: the replica's rbl kicked the data bitline by 10.8 mV
+Cause: in the first drawn core, rbl ran beside column 0's bl with about 0.4 fF between
+them; rbl falls a full supply early in every read, just before the data word line, so
+bl - blb moved by 10.8 mV, one sign for every read (core_kick bench, extracted).
+Fix: vss shields on both sides of the data column, the same distance out (Metal2 beside
+the cells and TopMetal1 strips beside the cdev plates; layout/core.tcl). The rows
+replica_kick and precharge_kick (at most 1 mV each) keep it in signoff/core.toml.
+Run: signoff run signoff/core.toml
+
+## split bench: the split read 7-13 % low on ngspice's default time step
+Cause: with ngspice's 200 ps default step (or a 100 ps cap) the bitline's short fall
+between the word line and sense enable was taken in a few steps; against runs capped at
+5-10 ps the split read 7-13 % low.
+Fix: the split bench's step is capped at 20 ps (bench/gen_decks.py), which agrees with
+the 5-10 ps runs within 0.1 %.
+Run: signoff sim signoff/inval.toml split --corner tt --samples 0, at each cap
+
+## sae_pin bench: a read with no split resolved by rounding
+Cause: on the mean models the sense amplifier has no offset, so a read whose sense
+enable comes before any split is decided by the simulator's rounding, differently in
+the two early reads (0 or 2 errors as often as the 1 that the row asks for).
+Fix: a fixed imbalance in the bench stands for the amplifier's offset (60 nA drawn from
+blb while precharge is off: about 0.5 mV by an early sense enable, 1 mV by a normal one),
+the same sign in every read (bench/sae_pin.sp, Roff).
+Run: signoff sim signoff/inval.toml sae_pin --corner tt --samples 0
+
+## ctrl bench: an idle cycle after an access raised wl_en and rwl and blinked precharge
+Cause: the dummy path's copy of the capture had its d tied low, so its qd fell at every
+clock edge; in an idle cycle after an access, go (from aon, four gates after the
+captured en) fell about 140 ps after dnd had already fallen (tt: dnd 330 ps, go 472 ps
+after clk), so wl_en pulsed; rdt glitched while we fell with aon still high, and rwl
+reached 0.59 V; pre_n's clk term switched precharge off and on with the stale aon
+(tt: order_errors 2, function_errors 1; the same with the din capture of before).
+Fix: the copy's d is the en pin inverted (ctrl's new port enp), so qd falls only in a
+cycle whose en is 1 at the edge; pre_n takes the copied a0 line adb in place of clk, so
+it rises only in an access cycle (still about 150 ps before rwl at tt).
+Run: signoff sim signoff/inval.toml ctrl --corner tt,ss,ff,sf,fs
+
+## ctrl bench: iso fell before sae was low at ff
+Cause: sae_b, whose rise lets iso fall, was an inverter with a 0.90 um PMOS: it switched
+while sae was still near half the supply, and iso crossed half the supply 4 ps before
+sae reached 10 % at ff (order_errors 3, one in each read).
+Fix: sae_b's PMOS 0.30 um, as weak as its NMOS: iso falls 40 ps after sae is below 10 %
+at ff.
+Run: signoff sim signoff/inval.toml ctrl --corner ff
+
+## din captures: hold about 0.25 ns at ss against the plan's 0.2 ns
+Cause: the din captures were in_latch, clocked by clk_gate's gclk, which rises 0.14-0.22
+ns after the macro's clk; the master closes only then, and in_latch's master let d
+through up to 0.18 ns after its own clock (a one-off deck, not kept).
+Fix: din_latch, a lean master-slave whose master input is slow by its sizes (a long
+PMOS, three minimum NMOS in series on d), so its delay from d grows at the slow corners
+with clk_gate's. bench/capture.sp measures setup and hold at the pins: din hold 32-83
+ps, setup 43-165 ps; the a, en and we captures (in_latch on clk) hold -19 to -32 ps,
+setup 74-211 ps (rows input_setup and input_hold).
+Run: signoff sim signoff/inval.toml capture --corner tt,ss,ff,sf,fs
