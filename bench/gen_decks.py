@@ -601,6 +601,16 @@ def macro_deck(design, flat):
     lines += sources(seq, [p for p in PIN_NAMES if p in ports(design, TOP)], "macro")
     lines += dout_loads([f"dout{i}" for i in range(BITS)])
     lines += cell_ics(flat, P.power_up_word, design)
+    lines += ["* The operating point holds the array source at 0.25 V, near its settled standby",
+              "* level (0.24-0.32 V over the corners, spice/array_foot.sp), and lets it go at t = 0:",
+              "* left free, that high-impedance node, set by nA of leakage, made the operating point",
+              "* fail at ff and ss mismatch samples (gmin and source stepping and the transient op).",
+              ".ic v(xdut.vssa)=0.25",
+              "* gmin 1e-11 S (ngspice's default 1e-12) across every junction: stack nodes between",
+              "* off devices (din_latch's b3 and b4, clk_gate's gn) were kicked 0.2 V below ground",
+              "* by their gates and, held only by the default gmin, a run stopped at a clock edge",
+              "* with 'timestep too small' (tt sample 2, cycle 12)",
+              ".option gmin=1e-11"]
     # a 1 ns cap on the step: 10 % faster than ngspice's 200 ps default with its figures
     # within 0.2 % (tt, with klu; a 50 ps cap moved them 0.1-0.8 %)
     lines += control(seq.t_end, saves, "macro.txt", max_step="1n")

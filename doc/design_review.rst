@@ -45,7 +45,7 @@ wl_en (a small copy of wl_en's own NAND), so the captured en and we have settled
 clk_e follows a copy of the capture's clock-to-q, the predecoder's inverter, a NAND3 and
 an inverter, while the read decode ``rd`` is one NOR2 after the captured we. The ctrl
 bench (bench/ctrl.sp) runs a read with sae_tst high and then a write with it still high
-(order and function errors 0 at tt). The sae_pin bench (meas/pattern.py,
+(order and function errors 0 at every corner: the README's run C). The sae_pin bench (meas/pattern.py,
 ``sae_pin``) follows its first early read of row 0 (holding 0), with sae_tst still high,
 by a write of 1 to the same row; the last read of row 0, with sae_tst low, must see the
 1, and a lost write gives no figure, so the row

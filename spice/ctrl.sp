@@ -38,7 +38,8 @@
 .subckt ctrl clk en enp we done sae_tst wl_en nf vwl rwl pre_n sae iso wen vdd vss
 
 * ---------------------------------------------------------------- dummy path -> dnd
-* copy of in_latch (keep equal to spice/in_latch.sp), whose d is the en pin inverted,
+* copy of in_latch (equal to spice/in_latch.sp: tests/test_copies.py), whose d is the en
+* pin inverted,
 * and the slave's feedback input tied high, so that s is cleared while clk is low: in a
 * cycle whose en pin is 1 at the edge, qd falls one clock-to-q after clk rises (the
 * slower edge of q) and rises when clk falls; in a cycle whose en is 0 it stays high.
@@ -67,10 +68,10 @@ XMdf2f df2b clk vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
 * q load of an address capture: the predecoder's complement inverter (below), two
 * NAND3 bottom inputs (~3.6 fF) and ~20 um of wire (4 fF)
 Cdq qd vss 7.6f
-* copy of the predecoder's slowest path (keep equal to spice/predec2to4.sp): the a0
-* complement inverter and a NAND with the switching input at the bottom. The copy's
-* upper inputs, tied high in a real line's en and a1 position, take nf and clk, and a
-* fourth input on top takes go. clk in it ends wl_en and rwl as soon as clk falls, so
+* copy of the predecoder's slowest path (equal to spice/predec2to4.sp:
+* tests/test_copies.py): the a0 complement inverter and a NAND with the switching input
+* at the bottom. The copy's upper inputs, tied high in a real line's en and a1
+* position, take nf and clk, and a fourth input on top takes go. clk in it ends wl_en and rwl as soon as clk falls, so
 * the fired latch's reset at the clock's fall can never reopen them.
 XMdan adb qd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMdap adb qd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -122,14 +123,13 @@ Crwa rwl vss 5.2f   ; wire estimate: 10 cells' word-line wire, as in spice/bitce
 * stage on are scaled to 0.3 of the real gates, each with 0.3 of its real load (a
 * device copy of each gate that the real node drives), so their delays are the real
 * ones at under half the energy; the last stage drives the real wl_en line.
-* copy of replica_det's three inverters (keep equal), input dnd. The first stage's PMOS
-* is half the detector's: the detector sees rbl's ramp, the copy dnd's sharp edge, and
-* a weaker pull-up stands in for the ramp with the same edge (a PMOS rise)
+* copy of replica_det's last stage at 0.3 (tests/test_copies.py), input dnd: ld rises
+* through its PMOS as done does, and loads it as done loads f_n's set device
 XMl3p ld dnd vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1     ; 0.3 of the detector's last stage
 XMl3n ld dnd vss vss sg13_lv_nmos w=0.18u l=0.13u ng=1
 XMldc1 vss ld vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1   ; 0.3 of f_n's done device
-* copy of nf's gate at 0.3 (keep equal): ld on top of clk, its reset device and one
-* set-path PMOS, loaded by the wl_en driver and a 0.3 share of nf's other load
+* copy of nf's gate at 0.3 (tests/test_copies.py): ld on top of clk, its reset device
+* and one set-path PMOS, loaded by the wl_en driver and a 0.3 share of nf's other load
 XMlfc lfx clk vss vss sg13_lv_nmos w=2.10u l=0.13u ng=1
 XMlfd lf ld lfx vss sg13_lv_nmos w=2.10u l=0.13u ng=1
 XMlfp lf clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -254,12 +254,17 @@ XMsbp sae_b sae vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1   ; sae_b's rise reope
 
 * ---------------------------------------------------------------- wen
 * wen = wl_en & en & we into 16 write drivers (16 fF) plus 8.3 fF of wire
+* NAND3: wenb's fall turns the write drivers on with the word line, so its stack of three
+* is at 0.60 um, about a minimum inverter's pull-down into the driver's 1.8 um of gate;
+* its PMOS end a write at clk fall (wl_en falls), not timed: 2x minimum
 XMen1 wenb wl_en wen1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMen2 wen1 en wen2 vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMen3 wen2 we vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMep1 wenb wl_en vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMep2 wenb en vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMep3 wenb we vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+* driver: wen's rise (PMOS 1.20 um into ~24 fF) comes with the word line's, which takes
+* longer into its 16 cells; its fall, at the end of a write, is not timed (NMOS 0.60)
 XMedn wen wenb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMedp wen wenb vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1   ; L 0.15: standby leakage
 Cwe wen vss 8.3f   ; wire estimate: 42 um of Metal2 across 16 columns at 0.2 fF/um
@@ -270,8 +275,10 @@ Cwe wen vss 8.3f   ; wire estimate: 42 um of Metal2 across 16 columns at 0.2 fF/
 * that puts it no later than sae (R16); falls only once sae is low (sae_b on top of the
 * stack), after dout_latch has closed.
 XMip1 iso sxb vdh vdd sg13_lv_pmos w=7.00u l=0.13u ng=2   ; on the standby header
-XMip2 iso wenb vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1
-XMip3 iso sae_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMip2 iso wenb vdd vdd sg13_lv_pmos w=1.20u l=0.15u ng=1   ; in a write, with wen: not
+*                         timed against a read, L 0.15 for standby leakage
+XMip3 iso sae_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1   ; holds iso up while sae is
+*                         high, after sxb's device has lifted it: 2x minimum
 XMin1 iso sae_b in1 vss sg13_lv_nmos w=1.50u l=0.13u ng=1    ; 3-stack at 1.5 um: iso (~56 fF)
 XMin2 in1 sxb in2 vss sg13_lv_nmos w=1.50u l=0.13u ng=1    ; reopens the latch to the
 XMin3 in2 wenb vss vss sg13_lv_nmos w=1.50u l=0.13u ng=1    ; bitlines early in precharge
@@ -289,17 +296,23 @@ XMt2p wlt wltb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * clk falls. With clk there, pre_n rose with every clock edge while aon was still high
 * from the cycle before, so an idle cycle after an access switched precharge off and on
 * (ctrl bench, cycle 5). adb still lifts pre_n some 150 ps before rwl at tt.
+* pull-up: en's device holds precharge on in standby (not timed); the four in series at
+* 1.0 um (about a 0.25 um device's drive) lift pb, so precharge starts, once clk has
+* fallen and the word lines, rwl and sae are low: not timed against an access
 XMpp0 pb en vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 XMpp1 pb adb pp1 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
 XMpp2 pp1 wlt pp2 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
 XMpp3 pp2 rwl pp3 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
 XMpp4 pp3 sae vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
+* pull-down: pb's fall ends precharge before rwl rises: en's device at 0.60 um over
+* one 0.30 um input, about a minimum inverter into the driver's 3 um of gate
 XMpn0 pb en pn vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMpn1 pn adb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMpn2 pn wlt vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMpn3 pn rwl vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMpn4 pn sae vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-* pre_n driver into 16 precharge blocks (30 fF) plus 8.3 fF of wire
+* pre_n driver into 16 precharge blocks (30 fF) plus 8.3 fF of wire: the PMOS's rise
+* (precharge off) leads rwl; the NMOS starts precharge in clock low, with time to spare
 XMpdn pre_n pb vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 XMpdp pre_n pb vdh vdd sg13_lv_pmos w=2.00u l=0.13u ng=1   ; on the standby header
 Cwp pre_n vss 8.3f   ; wire estimate: 42 um of Metal2 across 16 columns at 0.2 fF/um

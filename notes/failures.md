@@ -257,7 +257,8 @@ Run: .ci/run on a clean clone of the first repaired read path with the array foo
 ## drawn core: the replica's rbl kicked the data bitline by 10.8 mV
 Cause: in the first drawn core, rbl ran beside column 0's bl with about 0.4 fF between
 them; rbl falls a full supply early in every read, just before the data word line, so
-bl - blb moved by 10.8 mV, one sign for every read (core_kick bench, extracted).
+bl - blb moved by 10.8 mV, one sign for every read (found in the split bench on the
+extracted core).
 Fix: vss shields on both sides of the data column, the same distance out (Metal2 beside
 the cells and TopMetal1 strips beside the cdev plates; layout/core.tcl). The rows
 replica_kick and precharge_kick (at most 1 mV each) keep it in signoff/core.toml.
@@ -286,7 +287,7 @@ clock edge; in an idle cycle after an access, go (from aon, four gates after the
 captured en) fell about 140 ps after dnd had already fallen (tt: dnd 330 ps, go 472 ps
 after clk), so wl_en pulsed; rdt glitched while we fell with aon still high, and rwl
 reached 0.59 V; pre_n's clk term switched precharge off and on with the stale aon
-(tt: order_errors 2, function_errors 1; the same with the din capture of before).
+(tt: order_errors 2, function_errors 1).
 Fix: the copy's d is the en pin inverted (ctrl's new port enp), so qd falls only in a
 cycle whose en is 1 at the edge; pre_n takes the copied a0 line adb in place of clk, so
 it rises only in an access cycle (still about 150 ps before rwl at tt).
@@ -303,10 +304,32 @@ Run: signoff sim signoff/inval.toml ctrl --corner ff
 ## din captures: hold about 0.25 ns at ss against the plan's 0.2 ns
 Cause: the din captures were in_latch, clocked by clk_gate's gclk, which rises 0.14-0.22
 ns after the macro's clk; the master closes only then, and in_latch's master let d
-through up to 0.18 ns after its own clock (a one-off deck, not kept).
+through up to 0.18 ns after its own clock (a one-off deck, not kept). bench/capture.sp,
+which measures at the pins, gave 201 ps at ss (d falling) for in_latch behind gclk.
 Fix: din_latch, a lean master-slave whose master input is slow by its sizes (a long
 PMOS, three minimum NMOS in series on d), so its delay from d grows at the slow corners
-with clk_gate's. bench/capture.sp measures setup and hold at the pins: din hold 32-83
-ps, setup 43-165 ps; the a, en and we captures (in_latch on clk) hold -19 to -32 ps,
-setup 74-211 ps (rows input_setup and input_hold).
-Run: signoff sim signoff/inval.toml capture --corner tt,ss,ff,sf,fs
+with clk_gate's: din hold 32-83 ps, setup 43-165 ps; the a, en and we captures (in_latch
+on clk) hold -19 to -32 ps, setup 74-211 ps (rows input_setup and input_hold). It also
+leaks less: the standby bench gives 1.68 nA a bit with it, 2.10 with in_latch there
+(two inverters in front of in_latch, tried for the hold, gave 53 ps).
+Run: signoff sim signoff/inval.toml capture --corner tt,ss,ff,sf,fs; standby --corner ff
+
+## macro bench: three mismatch samples of ten gave no value
+Cause: numerical. With KLU the operating point failed at ff sample 1 and ss sample 1
+(dynamic and true gmin stepping, source stepping and the transient op all failed; the
+solver named a cell's low node, a bitline and the load flip-flops' nodes): the array
+source vssa, off in standby, is a high-impedance node set by nA of leakage. And tt
+sample 2 stopped with "timestep too small" at the clock edge of cycle 12 (122.95 ns):
+just before it, din_latch's stack nodes b3 and b4 (between three off NMOS) sat 0.19-0.23
+V below ground and clk_gate's gn 0.18 V, kicked there by their gates, held only by
+ngspice's default gmin (a copy of the deck stopped at 122.945 ns, every node saved).
+Tried: Sparse 1.3 (operating points converged; tt sample 2 and ff sample 1 stopped at
+the same edge); the load flip-flops held in reset (no change); .option rshunt at 1e12
+and 1e10 (each ran one sample and failed another); in_latch for the din captures (three
+samples ran, another draw failed, and standby rose to 2.10 nA a bit).
+Fix, in the macro deck only (bench/gen_decks.py): the operating point holds vssa at
+0.25 V, near its settled level, and releases it at t = 0; gmin 1e-11 S across every
+junction bleeds the kicked stack nodes. All three samples' operating points converge at
+the first try and tt sample 2 runs through cycle 12.
+Run: signoff sim signoff/inval.toml macro --corner ss,ff,tt --samples 2 (the samples
+named), and the whole sign-off
