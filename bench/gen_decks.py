@@ -611,9 +611,11 @@ def macro_deck(design, flat):
               "* by their gates and, held only by the default gmin, a run stopped at a clock edge",
               "* with 'timestep too small' (tt sample 2, cycle 12)",
               ".option gmin=1e-11"]
-    # a 1 ns cap on the step: 10 % faster than ngspice's 200 ps default with its figures
-    # within 0.2 % (tt, with klu; a 50 ps cap moved them 0.1-0.8 %)
-    lines += control(seq.t_end, saves, "macro.txt", max_step="1n")
+    # a 200 ps cap on the step: with a 1 ns cap (10 % faster than none, its figures within
+    # 0.2 %) ss sample 1 and sf sample 1 stopped with 'timestep too small' as a read's latches
+    # resolved (284.9 and 314.4 ns); at 200 ps they run, and tt moves by under 0.1 %
+    # (access 1.5107 against 1.5110 ns, read energy 1.5845 against 1.5833 pJ)
+    lines += control(seq.t_end, saves, "macro.txt", max_step="200p")
     return lines
 
 

@@ -330,6 +330,9 @@ samples ran, another draw failed, and standby rose to 2.10 nA a bit).
 Fix, in the macro deck only (bench/gen_decks.py): the operating point holds vssa at
 0.25 V, near its settled level, and releases it at t = 0; gmin 1e-11 S across every
 junction bleeds the kicked stack nodes. All three samples' operating points converge at
-the first try and tt sample 2 runs through cycle 12.
-Run: signoff sim signoff/inval.toml macro --corner ss,ff,tt --samples 2 (the samples
+the first try and tt sample 2 runs through cycle 12. The next whole run then stopped ss
+sample 1 at 284.9 ns and sf sample 1 at 314.4 ns ("timestep too small" as a read's
+latches resolved, on the 1 ns cap on the step; itl4 = 100 did not help): the cap is
+200 ps now, and both run with 0 errors (tt: access and energy within 0.1 %).
+Run: signoff sim signoff/inval.toml macro --corner ss,sf,ff,tt --samples 2 (the samples
 named), and the whole sign-off
