@@ -3,7 +3,7 @@
 * (sae or wen) cuts the latch off the bitlines; sae turns the tail on and the latch
 * regenerates: q ends high when bl > blb. q and qb start high, so the NMOS pair alone
 * amplifies first and the PMOS pair then restores the winning side.
-* Input offset sigma (sa_offset bench, 30 samples): 10.6-10.8 mV at the five corners.
+* Input offset sigma (sa_offset bench, 30 samples): 10.5-10.6 mV at the five corners.
 * Resolve (sae 50% to |q - qb| > 0.9 vdd, 100 mV split, sae edge of the 16-column line):
 * 0.25-0.27 ns at ss, 1.08 V, 85 C over 30 samples.
 * Loads: the latch node C_q = 5.6 fF with the dout latch's inputs (an AC one-off deck at

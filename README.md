@@ -3,144 +3,231 @@
 INVAL is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for the line buffer of
 an industrial image-sensor chip on IHP SG13G2 (sg13_lv devices, one supply of 1.08 to
 1.32 V, -40 to 85 C). A rising clock edge starts a cycle; clock high is the access and
-clock low the precharge. Its read timing comes from a replica bitline: k replica cells
-discharge a copy of a data bitline together, an inverter detects it, and the detector
-ends the word line and fires the sense amplifiers. Every block is a hand-written SPICE
-subcircuit in `spice/`; the benches are plain ngspice decks in `bench/`.
+clock low the precharge. Its read timing comes from a replica bitline: k = 6 replica
+cells discharge a copy of a data bitline, a skewed inverter detects it at about 0.55 VDD,
+and the detector ends the word lines and fires the sense amplifiers, so every read stops
+the bitline at about an eighth of the supply at every corner. The rows' word lines wait
+for a chain of copies of the detector-to-sense-enable gates, so the replica's own delay
+hides inside the row decode. In standby an array footer lets the cells' source rise and
+headers cut the wide drivers' leakage. Every block is a hand-written SPICE subcircuit in
+`spice/`; the replica column, its detector and one data column's periphery are also
+drawn (`layout/core.tcl`) and every simulation of the macro uses that drawn core's
+extracted netlist. The benches are plain ngspice decks in `bench/`.
 
 ## Block diagram
 
 ```
- clk,en,we,a[3:0],din[15:0],sae_tst
+ pins: clk  en  we  a[3:0]                 din[15:0]           sae_tst
+        |    |   |    |                        |                   |
+   [in_latch] x6: qa[3:0], qen, qwe      [clk_gate] -> gclk (writes only)
+        |                                      |                   |
+   [array_foot]: qen -> aon; vssa, the   [din_latch] x16 -> dq[15:0] to the write drivers
+   cells' source (raised in standby)                               |
+        |                                                          |
+   [ctrl]  dummy path (copies of the en/a0 capture and predecoder) -> lead chain -> wl_en
+           rwl driver; fired gates (done or sae_tst) -> nf, f_n -> sae, iso; wen; pre_n
+        |  wl_en, nf, vwl                       | rwl     ^ done    | pre_n wen sae iso
+        v                                       v         |         v
+   [row_dec: predec2to4 x2, wl_driver x16]   +--- inval_core (drawn) -----------------+
+        | wl[15:0]                           | [replica_col] 6 active + 10 off cells  |
+        v                                    |   on rbl, precharge, C_dev, loads      |
+   array: 16 x [column: 16 bitcells,         | [replica_det] -> done                  |
+     dout_latch; din capture] with the       | column 0's precharge, cdev,            |
+     bitline periphery: column 0's in the    |   write_driver, sense_amp              |
+     core, columns 1-15 [col_periph]         +----------------------------------------+
         |
-  [in_latch] x6 (a, en, we) --> [row_dec: predec2to4 x2 -> wl_driver x16 (NAND3 with wl_en)] --> wl[15:0]
-  [clk_gate] -> gclk -> [in_latch] x16 (din: clocked on writes only)          |
-        |                                                                     v
-  [ctrl: fired latch, dummy path clk_d] --wl_en--> row_dec    +-- array: 16 x [column] --+
-    ^   |--rwl (reads)--> [replica_col: k active + (16-k) off cells on rbl]   16 cells,  |
-    |   |                        | rbl                        precharge,             |
-    |   |                 [replica_det] -- done --+           write_driver,          |
-    |   |--pre_n, wen, sae, iso ------------------|---------> sense_amp, dout_latch -+--> dout[15:0]
-    +------ done (or sae_tst in a read once clk_e is high: then no WL) --+
+        v dout[15:0]
 ```
 
 ## Results
 
-Every figure below comes from the hand-written **schematic** (no layout is drawn and
-no model is built yet), on the kit's mean models or on fixed-seed mismatch samples
-where the row says so, in one of these runs (each from the project's root):
+Each figure names its run (below the table) and its netlist: **schematic** (the
+hand-written subcircuits), **schematic + core** (the macro's schematic with the drawn
+core's extracted netlist in place of the replica column, detector and column 0's
+periphery) or **extracted** (a drawn block alone). No figure comes from a model: the
+Python model is not built yet. Figures are on the kit's mean models unless the row draws
+fixed-seed mismatch samples.
 
-- **W**: `signoff run signoff/inval.toml -j 8`, the whole sign-off, on commit f6c81b7
-  (see Runs below);
-- **S**: `signoff sim signoff/inval.toml split --corner tt,ss,ff,sf,fs -j 8`, the split
-  bench again after the short path's background cells were changed to alternate (row 2
-  from 1 to 0); its mean-model figures equal run W's, its least sample is 0.1 mV above;
-- **C**: `signoff sim signoff/inval.toml ctrl --corner tt`, the ctrl development bench
-  (no row uses it, so the whole sign-off does not run it);
-- **X**: `signoff sim signoff/inval.toml snm --corner ff --at vdd=1.08 --at temp=85`.
+Runs:
+- **W**: `make test` (pytest, then `signoff run signoff/core.toml` and `signoff run
+  signoff/inval.toml`) in `.ci/run` on a clean clone of commit aa85609 with an empty HOME,
+  8 cores, nothing else running; its reports are build/signoff/core/ and
+  build/signoff/inval/ (report.json, spec/table.md).
+- **C**: `signoff sim signoff/inval.toml ctrl --corner tt,ss,ff,sf,fs`, the ctrl
+  development bench (no row uses it, so the whole sign-off does not run it), on the
+  same circuits.
+- **X**: `make crossings -j 4`, the short benches at six crossings of the ranges outside
+  the five corners (bench/crossings.mk), on the same circuits.
 
-| row | limit | worst (corner) | range over corners | bench | netlist | run | status |
+Specification rows (signoff/inval.limits.toml, locked):
+
+| row | limit | worst (where) | range | bench | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | schematic | W | met |
-| write_read_every_corner: wrong bits, 2 mismatch samples a corner | 0 | 0 (all 10 samples) | 0 | macro | schematic | W | met |
-| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.05 ns (ss) | 0.85 (ff) to 2.05 (ss) | macro | schematic | W | met |
-| read_access_stretch | <= 3.0 ns | 2.05 ns (ss) | 0.85 (ff) to 2.05 (ss) | macro | schematic | W | met |
-| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 342.4 mV (sf, sample 15) | 342.4 (sf) to 591.6 (ff) | split | schematic | S | met |
-| sense_offset_sigma: 30 samples a corner | <= 15 mV | 7.07 mV (ff) | 6.99 to 7.07 | sa_offset | schematic | W | met |
-| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 (fs) to 260.1 (sf) | snm | schematic | W | met |
-| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 (sf) to 557.8 (ff) | write | schematic | W | met |
-| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 3.53 nA a bit | - | standby | schematic | W | **missed** |
-| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 2.00 pJ | - | macro | schematic | W | **missed** |
-| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic | W | met |
-| march_c_minus, model_split_agreement, model_read_failure, bist_* | | - | - | - | - | - | not built yet |
-| split_ceiling (own row, second review C4): split on the mean models | <= 15 % VDD | 47.9 % (fs) | 36.4 (sf) to 47.9 (fs) | split | schematic | S (= W) | **missed** |
-| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes (own rows) | 0 | 0 (tt) | - | macro | schematic | W | met |
-| read SNM at ff, 1.08 V, 85 C (a crossing outside the locked corners), worst of 30 | - | 115.7 mV | - | snm | schematic | X | recorded |
+| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | schematic + core | W | met |
+| write_read_every_corner: wrong bits, 2 mismatch samples at each of 5 corners | 0 | 0 (all 10 samples) | - | macro | schematic + core | W | met |
+| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | W | met |
+| read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | W | met |
+| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 94.0 mV (sf, sample 1) | 94.0 to 169.6 | split | schematic + core | W | met |
+| sense_offset_sigma: 30 samples a corner | <= 15 mV | 10.60 mV (tt) | 10.47 to 10.60 | sa_offset | schematic | W | met |
+| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 to 260.1 | snm | schematic | W | met |
+| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 to 557.8 | write | schematic | W | met |
+| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | - | standby | schematic + core | W | met |
+| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 1.58 pJ | - | macro | schematic + core | W | **missed**; listed |
+| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic + core | W | met |
+| march_c_minus, march_every_word, model_split_agreement, model_read_failure, bist_* | | - | - | - | - | - | not built yet; listed |
+
+Own rows (signoff/inval.toml: the design review's cases; signoff/core.toml: the drawn
+core):
+
+| row | limit | worst (where) | range | bench | netlist | run | status |
+|---|---|---|---|---|---|---|---|
+| split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 13.3 % (ss) | 10.8 to 13.3 | split | schematic + core | W | met |
+| bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.7 % (fs) | 82.7 to 85.1 | split | schematic + core | W | met |
+| input_setup: a, din, en, we, the worse capture and polarity | <= 300 ps | 210.6 ps (ss) | 74.4 to 210.6 | capture | schematic | W | met |
+| input_hold: the same | <= 200 ps | 82.8 ps (ss) | 32.3 to 82.8 | capture | schematic | W | met |
+| hold_snm_standby: hold SNM on the settled array source, worst of 30 | >= 100 mV | 292.3 mV (sf, sample 21) | 292.3 to 446.6 | hold | schematic | W | met |
+| cell_standby_leakage: a cell with its bitlines, ff, 1.32 V, 85 C | <= 0.6 nA | 0.453 nA | - | leak_foot | schematic | W | met |
+| array_source_drop: vssa while a row and the replica read | <= 20 mV | 17.6 mV (ff) | 9.5 to 17.6 | leak_foot | schematic | W | met |
+| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes | 0 | 0, 0, 0 (tt) | - | macro | schematic + core | W | met |
+| drawn_sense_offset: the drawn amplifier's offset, mean models | within +-2 mV | -0.05 mV (every corner: within the bisection's step) | - | core_sa_offset | extracted | W | met |
+| replica_load_ratio: rbl's load over a data bitline's | 0.95 to 1.05 | 0.997 (ff) | 0.997 to 1.001 | core_rbl | extracted | W | met |
+| detector_trip: the drawn detector's DC trip | 50 to 60 % VDD | 57.9 % (sf) | 53.5 to 57.9 | core_det | extracted | W | met |
+| precharge_restore: a bitline written to 0 back within 10 mV | <= 1.25 ns | 1.02 ns (ss) | 0.41 to 1.02 | core_pc | extracted | W | met |
+| write_time: wen to bl below 0.1 V, the cell flipping | <= 1.0 ns | 0.68 ns (ss) | 0.29 to 0.68 | core_wd | extracted | W | met |
+| cdev_match: C_dev on bl over blb | 0.98 to 1.02 | 1.003 (ff) | 1.003 | core_cdev | extracted | W | met |
+| replica_kick, precharge_kick: bl - blb moved by rbl's fall, by pre_n's rise | within +-1 mV | -0.06 mV, 0.10 mV (ff) | - | core_kick | extracted | W | met |
+
+At the crossings (run X, every row met): split_max_pct_vdd 10.96-14.08 % (ss, -40 C,
+1.08 V the highest), floor 81.98-85.24 %, bitline latch split 99-133 mV; read SNM worst
+of 30 samples 115.7 mV (ff, 85 C, 1.08 V); write margin 262.3 mV (ss, -40 C); offset
+-0.15 mV on the mean models, resolve 118-253 ps; sense_enable_pin_early 1-2 wrong bits.
 
 Every row not met, and every part not built yet, is listed with its figure and reason
-in `signoff/pending`; the causes are in `notes/failures.md`.
+in `signoff/pending`, which CI prints on every run; the causes and fixes are in
+`notes/failures.md`, the split budget and the energy shares in `notes/design.md`.
 
 Stability and start-up rows do not apply: the macro has no feedback amplifier (the sense
-amplifier is a regenerative latch, not a linear feedback loop) and no self-biased block
-(no reference, bias generator or start-up circuit).
+amplifier is a regenerative latch, not a linear loop) and no self-biased block (no
+reference, bias generator or start-up circuit).
+
+![the drawn core](doc/inval_core.png)
+
+`doc/inval_core.png` and `doc/sense_amp.png`: the drawn core and its sense amplifier
+(layout, drawn by `layout/plot_core.py` from build/layout/).
 
 ## Using it
 
 Two commands do all set-up on a fresh machine:
 
-- `make demo`: runs the whole macro at typical (tt, 1.2 V, 27 C) and prints, cycle by
-  cycle, each word written and read, then the errors, access time and read energy.
-- `make test`: what CI (`.ci/run`) calls: the measurement tests (pytest), then
-  `signoff run signoff/inval.toml`, whole.
+- `make demo`: draws the core, runs the whole macro at typical (tt, 1.2 V, 27 C, one
+  run of about 10 minutes on one core) and prints, cycle by cycle, each word written and
+  read, then the errors, access time and read energy with its shares.
+- `make test`: what CI (`.ci/run`) calls: the measurement tests (pytest), the drawn core
+  (`make layout`), then `signoff run signoff/core.toml` and `signoff run
+  signoff/inval.toml`, whole.
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv
-(numpy, scipy, pytest and matplotlib are installed into `.venv` from
-`requirements.txt`), and **signoff**, the sign-off command that judges every row of the
-specification at its corners. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open
-items, `signoff/pending`, which CI prints on every run.
+Also: `make layout` (the drawn core into build/layout/), `make crossings` (run X),
+`make decks` (the generated decks from `meas/pattern.py` and spice/).
 
-## Files
+The project needs ngspice, magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+venv (numpy, scipy, pytest and matplotlib go into `.venv` from `requirements.txt`), and
+**signoff**, the sign-off command that judges every row of the specification at its
+corners and the drawn core's DRC, LVS and extraction. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the list of open items, `signoff/pending`.
 
-| folder | what |
-|---|---|
-| spice/ | one leaf block a file (bitcell, replica_cell, replica_det, precharge, sense_amp, dout_latch, write_driver, predec2to4, wl_driver, in_latch, clk_gate, ctrl) and the parents that .include them (column, array, row_dec, replica_col, periph, inval_macro) |
-| bench/ | one deck a bench; `gen_decks.py` writes macro, split, sae_pin and standby from `meas/pattern.py` |
-| meas/ | measurement code: access time, butterfly SNM, cycle checks, split, the cycle sequences |
-| tests/ | pytest on known waveforms (`tests/cases/`), the planted fault (`tests/faults/`) |
-| signoff/ | `inval.toml` (kind models), the locked limits copy, `pending` |
-| notes/ | `design.md` (ports, cycle, wire estimates), `failures.md` (cause and fix of each design failure) |
-| doc/ | `design_review.rst`: the second review's cases |
+## Blocks
+
+| block | file | what sets it | bench | rows |
+|---|---|---|---|---|
+| bitcell | spice/bitcell.sp | leakage at ff 85 C, read SNM at fs, write margin at sf | snm, write, hold, leak_cell | read_snm, write_margin, hold_snm_standby |
+| replica_cell, replica_col | spice/replica_cell.sp, replica_col.sp (drawn) | k = 6, rbl's load equal to a bitline's | core_rbl, split | replica_load_ratio, split_ceiling |
+| replica_det | spice/replica_det.sp (drawn) | trip 0.53-0.58 VDD | core_det, split | detector_trip |
+| precharge | spice/precharge.sp (drawn) | restore within half the clock-low time | core_pc | precharge_restore |
+| cdev | spice/cdev.sp (drawn) | C_dev equal on every bitline and rbl | core_cdev | cdev_match |
+| sense_amp | spice/sense_amp.sp (drawn) | offset sigma, lag through the isolation | sa_offset, core_sa_offset | sense_offset_sigma, drawn_sense_offset |
+| write_driver | spice/write_driver.sp (drawn) | write within 1 ns on the full column | core_wd | write_time |
+| dout_latch | spice/dout_latch.sp | sae to dout, energy | sa_offset, macro | read_access |
+| in_latch, din_latch | spice/in_latch.sp, din_latch.sp | setup and hold at the pins | capture | input_setup, input_hold |
+| clk_gate | spice/clk_gate.sp | gclk in writes only | ctrl (C), capture | - |
+| predec2to4, wl_driver, row_dec | spice/predec2to4.sp, wl_driver.sp, row_dec.sp | one row a cycle | ctrl (C), macro | r2_one_wl_pulse |
+| ctrl | spice/ctrl.sp | the cycle's order, the lead chain | ctrl (C), split, macro | split_ceiling, bitline_floor, r1, r3 |
+| array_foot | spice/array_foot.sp | source drop in a read, standby level | leak_foot, leak_wake, hold | array_source_drop, cell_standby_leakage |
+| inval_core | spice/inval_core.sp, layout/core.tcl | the drawn core, shields | core_kick, split, macro | replica_kick, precharge_kick |
+| parents | spice/column.sp, col_periph.sp, array.sp, periph.sp, inval_macro.sp | instances only | macro, standby | write_read_*, read_access, read_energy, standby_leakage |
+
+Other folders: bench/ (one deck a bench; `gen_decks.py` writes macro, split, sae_pin,
+standby and the flattened decks from `meas/pattern.py` and spice/), meas/ (the benches'
+post steps), tests/ (pytest on written cases in `tests/cases/`, planted faults in
+`tests/faults/`), signoff/ (the configurations, the locked limits copy, `pending`),
+notes/ (design notes and failures), doc/ (the second review's cases, layout pictures).
 
 ## Review table
 
-The plan's design review found R1-R13; the second review's cases C1-C4 are in
-`doc/design_review.rst`. Each finding, the test or run that shows it, and its result in
-runs W and S, and C where named (all schematic):
+The plan's design review found R1-R24 (R14-R24 from the first circuit's measurements);
+the second review's cases C1-C4 are in `doc/design_review.rst`. Each finding, the test
+or run that shows it, and its result (run W unless named; schematic + core for the
+macro, split and sae_pin benches):
 
 | finding | shown by | result |
 |---|---|---|
-| R1 sae held until clk falls; precharge only with WL and sae low | macro bench: every dout toggles in each read, `r1_sae_early` (own row r1_sae_holds, tt); ctrl bench order checks | 0 errors at every corner; r1 0; ctrl order_errors 0 (C) |
-| R2 one loop a cycle (`fired` latch) | macro bench `r2_wl_pulse_errors` (own row r2_one_wl_pulse, tt): word lines counted each cycle; read_energy | r2 0; read energy 2.0 pJ: missed (see R10) |
-| R3 isolation while sae or wen; dout_latch open only with sae | macro bench `r3_write_disturb` (own row r3_dout_holds_in_writes): each write lies between two reads of the complement | 0 at tt |
-| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 342.4 mV (sf, sample 15) over 100 samples (S) |
-| R5 split about a tenth of VDD (0.08-0.16 VDD mean over corners) | split bench on the mean models, own row split_ceiling (<= 15 %) | **missed**: 36.4-47.9 % of VDD on the mean models (393-540 mV), mean over corners 41.7 %; listed |
-| R6 model's replica delay over the swing VDD - V_trip | model stage (row model_split_agreement) | not built yet; listed |
-| R7 self-test launches on the falling edge; short bridge delays | self-test stage (bist rows, march_c_minus) | not built yet; listed |
-| R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write (it rises during the clock-low half before each write); sae_pin bench: write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (0 errors); sae_pin figure printed at every corner; ctrl function_errors 0 (C) |
-| R9 early sense must fail a read, judged robustly | sae_pin bench at every corner: a 0 and a 1 of one row with the same history; no figure unless the normal reads are right | met: 1 wrong bit at every corner; the reads with sae_tst low right |
-| R10 read energy: lean captures, din captured on writes only | macro bench read_energy (tt); clk_gate (gclk only in writes, ctrl bench) | **missed**: 2.00 pJ against 1.0 pJ; listed |
-| R11 simulation budgets | table of runs below | macro and split over their budgets; listed (bench_time) |
-| R12 standby: macro's vdd alone, lean latches | standby bench at ff, 1.32 V, 85 C | **missed**: 3.53 nA a bit against 2 nA a bit; listed |
-| R13 wl_en through a dummy latch-and-predecoder path | macro bench: W0-W2 to consecutive rows with differing data, every word read back; r2 counts each row's pulses; ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 188 ps after the last predecoded line (C) |
+| R1 sae held until clk falls; precharge only with WL and sae low | macro bench: every dout toggles in each read, `r1_sae_early` (own row r1_sae_holds); ctrl bench order checks | r1 0; write_read_every_corner 0 wrong bits; ctrl order_errors 0 at every corner (C) |
+| R2 one loop a cycle (`fired` latch) | macro bench `r2_wl_pulse_errors` (own row r2_one_wl_pulse): word lines counted each cycle | r2 0 |
+| R3 isolation while sae or wen; dout_latch open only with sae | macro bench `r3_write_disturb` (own row r3_dout_holds_in_writes) | r3 0 |
+| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 94.0 mV (sf, sample 1) over 100 samples |
+| R5 split about a tenth of VDD | split bench on the mean models, own rows split_ceiling (<= 15 %) and bitline_floor (>= 75 %) | met: the larger read's split 10.8-13.3 % of VDD, the read bitline's floor 82.7-85.1 % (mean models) |
+| R6 model's replica delay over the swing VDD - V_trip | model (row model_split_agreement) | not built yet; listed (model) |
+| R7 self-test launches on the falling edge; short bridge delays | self-test (bist rows, march rows) | not built yet; listed |
+| R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write; sae_pin bench: a write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (write_read_every_corner 0); sae_pin figures at every corner; ctrl function_errors 0 (C) |
+| R9 early sense must fail a read, judged robustly | sae_pin bench at every corner (row sense_enable_pin_early) | met: 1 wrong bit at every corner; the reads with sae_tst low right |
+| R10 read energy: lean captures, din captured on writes only | macro bench read_energy; clk_gate and din_latch (gclk only in writes: ctrl bench) | **missed**: 1.58 pJ against 1.0; listed after three recorded attempts |
+| R11 simulation budgets | runs table below | macro and split over their budgets; listed (bench_time) |
+| R12 standby: macro's vdd alone, lean latches | standby bench at ff, 1.32 V, 85 C | met: 1.68 nA a bit |
+| R13 wl_en through a dummy latch-and-predecoder path | macro bench (consecutive rows with differing data, r2); ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 98 (ff) to 264 ps (ss) after the last predecoded line (C) |
+| R14 the replica must stop the bitline at about a tenth of VDD | split bench, split_ceiling, bitline_split; the split budget in notes/design.md | met: split 10.8-13.3 % of VDD on the mean models, least 94.0 mV with mismatch; the budget at each corner in notes/design.md |
+| R15 word line and rwl end within two gates of fired | split bench bitline_floor; ctrl bench done_to_wl_end_ps | met: floor 82.7-85.1 % of VDD; done to the word line's end 97 (ff) to 228 ps (ss) (C) |
+| R16 iso no later than sae; droop of the high side <= 0.03 VDD | ctrl bench (order check: iso not after sae; done_to_iso_ps, done_to_sae_ps); split bench droop_pct_vdd | iso 127-300 ps and sae 201-476 ps after done (C); droop -1.3 to -1.0 % of VDD (the high side stays above VDD) |
+| R17 standby budget: array-source footer, headers, long-L off devices | standby bench with its shares; own rows cell_standby_leakage, array_source_drop | met: 1.68 nA a bit (bitcell 115 nA, ctrl 77, dout_latch 43, precharge 39, in_latch 39, inval_core 35, din_latch 30, predecoders 20, word-line drivers 13, the rest 19); a cell with its bitlines 0.453 nA; source drop in a read 17.6 mV |
+| R18 the check's run time; crossings as make targets | runs table; CI wall time; `make crossings` (run X) | the check's wall time and CPU-minutes in the runs table; missed (30-minute aim), listed (bench_time); `make crossings`: every row met at the six crossings (run X) |
+| R19 the controller's write and read of every word at the other corners | locked row march_every_word | not built yet; listed |
+| R20 what is sensed is q - qb when iso closes: lag <= 0.02 VDD | split bench latch_split0_mv, latch_split1_mv, lag_pct_vdd | met: the latch holds 115-128 mV at iso's rise (a 0 and a 1), lag 1.2-1.8 % of VDD (mean models) |
+| R21 replica term >= 0.11 VDD at the worse skew, mean 0.12-0.14 VDD at 1.08 V | split budget (notes/design.md, a one-off copy of the split bench with more nodes saved); bitline_split; split_ceiling | replica term 12.6-13.6 % at sf, 10.6-11.1 % at ff; split 11.8-13.3 % at the 1.08 V corners (means 12.3-13.1 %); the rest -0.3 to -0.9 % |
+| R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the netlist's sum 0.95 pJ (notes/design.md); read_energy missed, listed |
+| R23 standby from the settled source level; retention as DC hold SNM; wake-up from it | benches start from the settled vssa (cell_ic); own row hold_snm_standby (30 samples, every corner); leak_wake bench | hold_snm_standby met (292.3 mV, sf, sample 21); the split bench starts from the settled level (its operating point) and reads after an idle cycle; the macro bench's operating point holds vssa at 0.25 V; bench/leak_wake.sp (wake-up against the earliest word line) is not run by the sign-off, as no row uses it |
+| R24 runs x budget from measured speeds | runs table below | see the runs table; listed (bench_time) |
+| C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV |
+| C2 the core checked only as leaf cells | inval_core through DRC, LVS and extraction (signoff/core.toml); its extracted netlist in the macro, split and sae_pin benches | DRC, LVS and extraction pass for the 7 drawn cells and the assembled core; `signoff run signoff/core.toml` ends SIGNOFF PASS |
+| C3 a write after a read with sae_tst high can be lost | sae_pin bench (write after an early read with sae_tst high); macro bench; ctrl bench cycles 3-4 | sae_pin figures at every corner (the write landed); ctrl function_errors 0 (C) |
+| C4 nothing holds the split down | own rows split_ceiling and bitline_floor | met: split_ceiling 10.8-13.3 %, bitline_floor 82.7-85.1 % of VDD |
 
 ## Runs
 
-Run W: `signoff run signoff/inval.toml -j 8` on commit f6c81b7 (the circuits, benches
-and patterns as committed here), 8 runs at a time on 8 cores; its report is
-build/signoff/inval/report.json and its table build/signoff/inval/spec/table.md. It
-ended `SIGNOFF FAIL` only because one row of signoff/pending (the model's stretch row,
-which fails nothing) had to go; with that row removed, every failure is on the list.
-The times below are each run's wall time within run W, so with 8 runs sharing the
-cores; the budgets are the plan's (R11), for one thread.
+Run W is `.ci/run` on a clean clone of commit aa85609 with an empty HOME, 8 cores, nothing
+else running: pytest, the drawn core, then `signoff run signoff/core.toml` and `signoff
+run signoff/inval.toml`, 8 runs at a time. A run's time below is from its deck's writing
+to its last file (so with 8 runs sharing the cores); the budgets are the plan's (R11,
+R24), for one thread.
 
-| bench | runs in run W | a run (median / max) | budget | status |
-|---|---|---|---|---|
-| macro (32 cycles of 10 ns, whole macro) | 15 | 707 s / 892 s (8-9 min alone) | 3 min | **missed**; listed (bench_time) |
-| split (short path, 3 cycles of 5 ns) | 105 | 25.5 s / 70.8 s | 10 s | **missed**; listed (bench_time) |
-| sae_pin (short path, 11 cycles of 10 ns) | 5 | 74 s / 75 s | - | |
-| standby (whole macro idle) | 1 | 136 s | - | |
-| sa_offset (one amplifier, 10 runs of bisection) | 150 | 2.1 s / 3.6 s | 4 s | met |
-| snm (one cell, butterfly) | 150 | 0.3 s / 0.5 s | 2 s | met |
-| write (one cell) | 150 | 0.5 s / 0.7 s | 2 s | met |
-| spec check, whole | - | 1919 s of wall time; the runs add up to about 247 minutes | about 160 CPU-minutes | **missed**; listed |
-| planted fault (cell ratio 1, read_snm at 5 corners x 30 samples) | 150 | 12 s for all | - | caught: 82.2 mV at fs, 1.08 V, sample 20 |
+| bench | runs in W | a run (median / max) | CPU-minutes | budget a run | status |
+|---|---|---|---|---|---|
+| macro (an idle cycle and 32 cycles of 10 ns, the whole macro, 200 ps step cap) | 15 | 616 s / 768 s | 157.4 | 8 min (R24) | **missed**; listed (bench_time) |
+| split (short read path, 3 cycles of 5 ns, 20 ps step cap) | 105 | 39.0 s / 53.5 s | 70.6 | 10 s | **missed**; listed (bench_time) |
+| sae_pin (short read path, 11 cycles of 10 ns) | 5 | 87.1 s / 93.4 s | 7.1 | - | |
+| capture (input captures, 22 bisection runs) | 5 | 96.8 s / 98.0 s | 8.0 | - | |
+| standby (whole macro idle) | 1 | 73.1 s | 1.2 | - | |
+| sa_offset (one amplifier, 10 bisection runs) | 150 | 2.2 s / 4.0 s | 6.2 | 4 s | met |
+| hold (one cell, butterfly on the raised source) | 150 | 1.0 s / 1.7 s | 2.5 | 2 s | met |
+| snm, write (one cell) | 300 | 0.4 s / 0.8 s | 2.4 | 2 s | met |
+| leak_foot (DC) | 6 | 0.3 s / 0.5 s | 0.0 | - | |
+| core_* (drawn blocks, extracted) | 35 | 0.2-4.1 s (medians) | 1.1 | - | |
+| planted faults (read_snm at 5 corners x 30 samples; drawn_sense_offset) | - | 12 s and 6 s | - | - | caught |
+| all runs | 977 | | 256.5 | about 291 CPU-minutes (R24) | within |
 
-CI wall time: the whole of run W, the `signoff run` that `make test` calls after the
-measurement tests, took 32 min 11 s on 8 cores (00:03:20 to 00:35:31); `.ci/run` adds
-the apt and venv set-up and prints its own wall time at the end of its log: on a clean
-clone of commit 9e6b98d with an empty HOME it took 1678 s on 8 cores (1863 s for commit
-3f1cc1d) and ended `SIGNOFF OPEN` with run W's figures. On a clean clone of commit
-7df56d6 in /tmp, with an empty HOME, it took 1557 s and ended `SIGNOFF OPEN` with the
-same figures (standby 3.53 nA, read energy 2.00 pJ, split 36.4-47.9 % of VDD, as run S);
-there the lock check printed N/A, as no locked limits lie beside such a clone.
+CI wall time: `.ci/run` took 1983 s (33 min) on 8 cores, of which the inval spec check
+1938 s; it ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for
+signoff/inval.toml, every failure on the list in signoff/pending (read_energy and the
+parts not built yet).
+
+Run C (the ctrl bench at five corners) and run X (`make crossings -j 4`: 973 s of runs,
+247 s of wall time) were made on the same circuits as W. The whole check misses the
+specification's 30-minute aim: `bench_time` in signoff/pending gives the figures.

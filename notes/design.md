@@ -136,7 +136,7 @@ widths at about 1.5 fF/um and the wire estimates beside the drivers:
 | total | | | | 952 |
 
 Measured (macro bench, tt, the shares each leaf kind draws from its own supply branch,
-with the extracted core): 1.59 pJ a read: ctrl 0.72, precharge 0.27 (15 columns'
+with the extracted core): 1.58 pJ a read: ctrl 0.72, precharge 0.26 (15 columns'
 bitlines and the latch nodes restored through the isolation devices), dout_latch 0.26,
 inval_core 0.12 (the replica column, rbl, the detector and column 0's periphery),
 sense_amp 0.08, predecoders 0.05, captures 0.04 (a, en, we) and 0.02 (din), word-line
