@@ -2,7 +2,7 @@
 
 The dummy path holds a copy of in_latch's devices (each XM<name> as XMd<name>) and of
 the predecoder's slowest path (the a0 complement inverter, the NAND3's lower devices and
-its PMOS); the lead chain holds copies of the detector's last stage and of nf's gate at
+its PMOS); ctrl's lead chain holds copies of the detector's last stage and of nf's gate at
 0.3 scale (no device below the kit's 0.15 um). A size changed in one place and not the
 other fails here, before any simulation.
 """

@@ -151,7 +151,7 @@ that failed is on the list of open items, `signoff/pending`.
 | in_latch, din_latch | spice/in_latch.sp, din_latch.sp | setup and hold at the pins | capture | input_setup, input_hold |
 | clk_gate | spice/clk_gate.sp | gclk in writes only | ctrl (C), capture | - |
 | predec2to4, wl_driver, row_dec | spice/predec2to4.sp, wl_driver.sp, row_dec.sp | one row a cycle | ctrl (C), macro | r2_one_wl_pulse |
-| ctrl | spice/ctrl.sp | the cycle's order, the lead chain | ctrl (C), split, macro | split_ceiling, bitline_floor, r1, r3 |
+| ctrl | spice/ctrl.sp | the cycle's order, its lead chain | ctrl (C), split, macro | split_ceiling, bitline_floor, r1, r3 |
 | array_foot | spice/array_foot.sp | source drop in a read, standby level | leak_foot, leak_wake, hold | array_source_drop, cell_standby_leakage |
 | inval_core | spice/inval_core.sp, layout/core.tcl | the drawn core, shields | core_kick, split, macro | replica_kick, precharge_kick |
 | parents | spice/column.sp, col_periph.sp, array.sp, periph.sp, inval_macro.sp | instances only | macro, standby | write_read_*, read_access, read_energy, standby_leakage |
