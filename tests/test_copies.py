@@ -1,4 +1,4 @@
-"""ctrl's copies are the gates they copy (spice/ctrl.sp says "keep equal").
+"""ctrl's copies are the gates they copy (spice/ctrl.sp names this test beside each copy).
 
 The dummy path holds a copy of in_latch's devices (each XM<name> as XMd<name>) and of
 the predecoder's slowest path (the a0 complement inverter, the NAND3's lower devices and
