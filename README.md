@@ -154,6 +154,7 @@ that failed is on the list of open items, `signoff/pending`.
 | ctrl | spice/ctrl.sp | the cycle's order, its lead chain | ctrl (C), split, macro | split_ceiling, bitline_floor, r1, r3 |
 | array_foot | spice/array_foot.sp | source drop in a read, standby level | leak_foot, leak_wake, hold | array_source_drop, cell_standby_leakage |
 | inval_core | spice/inval_core.sp, layout/core.tcl | the drawn core, shields | core_kick, split, macro | replica_kick, precharge_kick |
+| bl_wire | spice/bl_wire.sp | the wiring of columns 1-15's bitline periphery (schematic), as the drawn column's | split, macro | - |
 | parents | spice/column.sp, col_periph.sp, array.sp, periph.sp, inval_macro.sp | instances only | macro, standby | write_read_*, read_access, read_energy, standby_leakage |
 
 Other folders: bench/ (one deck a bench; `gen_decks.py` writes macro, split, sae_pin,
