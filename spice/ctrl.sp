@@ -172,13 +172,13 @@ XMwbn web we vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; !we, !sae_tst: mini
 XMwbp web we vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMtbn tstn sae_tst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMtbp tstn sae_tst vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XMrt1 rdtn en rt1 vss sg13_lv_nmos w=1.00u l=0.13u ng=1     ; 3-stack at 0.6 um into one
+XMrt1 rdtn en rt1 vss sg13_lv_nmos w=1.00u l=0.13u ng=1     ; 3-stack at 1.0 um into one
 XMrt2 rt1 web rt2 vss sg13_lv_nmos w=1.00u l=0.13u ng=1     ; inverter's gate
 XMrt3 rt2 tstn vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 XMrq1 rdtn en vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMrq2 rdtn web vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMrq3 rdtn tstn vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-XMrin rdt rdtn vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1     ; into rwl's NAND3 bottom
+XMrin rdt rdtn vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1     ; into rwl's row NAND4 p
 XMrip rdt rdtn vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1     ; input (~2 fF)
 
 * ---------------------------------------------------------------- sae_tst gate

@@ -20,7 +20,8 @@ XMpt nd wl_en vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1  ; ends the WL of a writ
 XMpm nd q vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMpb nd p vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 * word-line inverter: PMOS charges the word line within the 0.50 ns decoder-and-WL budget at ss;
-* NMOS 1.2 um ends it in ~20 ps; L 0.15 halves the standby leakage (WL low, PMOS off)
+* NMOS 1.6 um ends it two gates after nf falls (R15; ctrl bench done_to_wl_end_ps 97-228 ps);
+* L 0.15 halves the standby leakage (WL low, PMOS off)
 XMwn wl nd vss vss sg13_lv_nmos w=1.60u l=0.13u ng=1
 XMwp wl nd vwl vdd sg13_lv_pmos w=1.60u l=0.15u ng=1
 .ends wl_driver

@@ -64,3 +64,11 @@ def test_lead_chain_copies_at_scale(copy, block, original):
     model, w, l = CTRL[copy]
     want = scaled(devices(block)[original])
     assert (model, round(w, 3), l) == want
+
+
+def test_rwl_dummy_load_stands_for_the_absent_cells():
+    """rwl's dummy NMOS in ctrl is the two access gates (0.2 um each) of the 16 - k cells
+    that a data word line carries and rwl does not; k is replica_col's active cells."""
+    text = (SPICE / "replica_col.sp").read_text()
+    k = len(re.findall(r"^Xr\d+ rbl rwl ", text, flags=re.M))
+    assert CTRL["XMrwd"][1] == pytest.approx((16 - k) * 2 * 0.20)
