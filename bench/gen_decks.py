@@ -812,6 +812,92 @@ def sae_pin_deck(design):
                "Roff xcol.blb 0 20meg"])
 
 
+# ---------------------------------------------------------------- the march decks
+
+COSIM_VVP = "build/rtl/march_cosim.vvp"   # bench/march_cosim.sv with rtl/inval_bist.sv (make cosim)
+MARCH_OPS = {"march": 160, "march_words": 32}  # operations: March C- is 10N, the 2N mode writes and reads every word
+MARCH_MODE = {"march": 0, "march_words": 1}
+MARCH_SPARE = 2  # cycles after the last operation: its check and bist_done at the next falling edge (10N + 2, 2N + 2), and one spare
+BRIDGE_DELAY = "10p"  # every bridge and the d_cosim output: short, explicit (their 1 ns default hides races, R7)
+
+
+def march_deck(design, flat, bench):
+    """The self-test on the whole macro: inval_bist in Icarus (d_cosim) drives the macro's
+    pins through kit buffers and reads its dout; the deck prints the pass pin."""
+    ops = MARCH_OPS[bench]
+    n_cycles = 1 + ops + MARCH_SPARE
+    t_end = P.T_FIRST + n_cycles * P.T
+    t_done = t_end - P.T / 4
+    what = {"march": ["The full March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down r0:",
+                      "160 operations) of the self-test rtl/inval_bist.sv, mode 0, on the transistor"],
+            "march_words": ["The self-test's 2N mode (rtl/inval_bist.sv, mode 1: every word written with its",
+                            "own data, then every word read: 32 operations) on the transistor"]}[bench]
+    lines = header(f"{bench}: the March C- controller in Icarus (d_cosim) on the whole INVAL macro.",
+                   what + ["macro (bench/inval_flat.sp, as the macro bench runs it). The controller launches",
+                           "a, din, en and we on the falling clock edge and compares dout at the next one",
+                           "(R7). Prints pass (1: bist_pass high when the run ends) and done (bist_done).",
+                           f"Needs {COSIM_VVP}: `make cosim` (Icarus) before the run."],
+                   bench)
+    lines += [".include bench/inval_flat.sp", ".include sg13g2_stdcell.spice",
+              "Vdd vdd 0 {vdd}   ; the macro's supply",
+              "Vio vddio 0 {vdd}   ; drivers and loads",
+              f"* {n_cycles} cycles of {P.T * 1e9:g} ns: cycle 0 idle in reset, cycles 1 to {ops} the {ops} "
+              f"operations, then {MARCH_SPARE} in standby",
+              "* clock: one pulse a cycle, 50 % duty; a buf_4 drives the macro's clock pin and the",
+              "* controller's clock bridge",
+              f"Vclk clk_s 0 PULSE(0 {{vdd}} {ns(P.T_FIRST - P.EDGE / 2)} {ns(P.EDGE)} {ns(P.EDGE)} "
+              f"{ns(P.T / 2 - P.EDGE)} {ns(P.T)} {n_cycles})",
+              "Xbclk clk clk_s vddio 0 sg13g2_buf_4",
+              "* the controller's own inputs: reset released 1 ns in, before cycle 0's edge; the",
+              f"* self-test selected; mode {MARCH_MODE[bench]}",
+              "Vrst rst_n 0 PWL(0 0 1n 0 1.1n {vdd})",
+              "Vbist bist_en 0 {vdd}",
+              f"Vmode mode 0 {level(MARCH_MODE[bench])}",
+              "Vsae sae_tst 0 0   ; the test pin tied low, as in mission mode",
+              f"* bridges: thresholds at VDD/2, {BRIDGE_DELAY} each; the controller's outputs leave as",
+              "* 50 ps ramps into a kit buffer each (its output stage's edges and impedance)",
+              f".model to_d adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY} "
+              f"fall_delay={BRIDGE_DELAY}",
+              ".model to_a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+              f'.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/{COSIM_VVP}"] delay={BRIDGE_DELAY}']
+    ins = ["clk", "rst_n", "bist_en", "mode"] + [f"dout{i}" for i in reversed(range(BITS))]
+    outs = ["en", "we"] + [f"a{i}" for i in reversed(range(4))] + \
+           [f"din{i}" for i in reversed(range(BITS))] + ["done", "pass"]
+    lines += ["* the controller (bench/march_cosim.sv: one input vector, one output vector, most",
+              "* significant bit first)"]
+    lines += wrap_line(["Ain", "["] + ins + ["]", "["] + [f"d_{n}" for n in ins] + ["]", "to_d"])
+    lines += wrap_line(["Abist", "["] + [f"d_{n}" for n in ins] + ["]", "["] +
+                       [f"d_{n}" for n in outs] + ["]", "bist"])
+    lines += wrap_line(["Aout", "["] + [f"d_{n}" for n in outs] + ["]", "["] +
+                       [f"{n}_s" for n in outs[:-2]] + ["bist_done", "bist_pass", "]", "to_a"])
+    lines += [f"Xb{n} {n} {n}_s vddio 0 sg13g2_buf_1" for n in outs[:-2]]
+    lines += dout_loads([f"dout{i}" for i in range(BITS)])
+    lines += cell_ics(flat, lambda addr: P.ONES, design)
+    lines += [".ic v(xdut.vssa)=0.25   ; as in the macro bench (bench/macro.sp says why)",
+              ".option gmin=1e-11   ; as in the macro bench"]
+    saves = ["v(vdd)", "v(clk)", "v(en)", "v(we)", "v(bist_done)", "v(bist_pass)"] + \
+            [f"v(a{i})" for i in range(4)] + [f"v(dout{i})" for i in range(BITS)]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              *save_lines(saves),
+              f"tran 200p {ns(t_end)} 0 200p",
+              f"wrdata {bench}.txt {' '.join(saves)}",
+              "* the pins a quarter period before the run ends, in standby after the last check",
+              f"meas tran vsup find v(vdd) at={ns(t_done)}",
+              f"meas tran vpass find v(bist_pass) at={ns(t_done)}",
+              f"meas tran vdone find v(bist_done) at={ns(t_done)}",
+              "let pass = vpass gt vsup / 2",
+              "let done = vdone gt vsup / 2",
+              'echo "pass = $&pass"',
+              'echo "done = $&done"',
+              ".endc",
+              ".end"]
+    return lines
+
+
 def decks(root=ROOT):
     """{file name in bench/: text} of every file this generator writes."""
     design = read_design(root)
@@ -822,7 +908,9 @@ def decks(root=ROOT):
            "macro.sp": macro_deck(design, flat),
            "standby.sp": standby_deck(design, flat),
            "split.sp": split_deck(design),
-           "sae_pin.sp": sae_pin_deck(design)}
+           "sae_pin.sp": sae_pin_deck(design),
+           "march.sp": march_deck(design, flat, "march"),
+           "march_words.sp": march_deck(design, flat, "march_words")}
     return {k: "\n".join(v) + "\n" for k, v in out.items()}
 
 

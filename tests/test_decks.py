@@ -67,3 +67,49 @@ def test_flatten_refuses_a_wrong_port_count():
     d = G.Design(G.read_subckts(os.path.join(CASES, "flat_bad_ports.sp")), ["inv", "cap"])
     with pytest.raises(G.GenError, match="ports"):
         G.flat_macro(d, {"in": "a", "out": "y", "vdd": "vdd", "vss": "0"}, top="top")
+
+
+def cosim_bits(vector):
+    """{port of inval_bist: [bit of `vector`, ...]} from bench/march_cosim.sv's instance."""
+    with open(os.path.join(ROOT, "bench", "march_cosim.sv")) as f:
+        text = f.read()
+    found = {}
+    for port, hi, lo in re.findall(rf"\.(\w+)\s*\(\s*{vector}\[(\d+)(?::(\d+))?\]\s*\)", text):
+        hi = int(hi)
+        lo = hi if lo == "" else int(lo)
+        found[port] = list(range(hi, lo - 1, -1))
+    return found
+
+
+def bridge_nodes(deck, name):
+    """The node lists of one XSPICE instance line (with its '+' lines) of a deck."""
+    with open(os.path.join(ROOT, "bench", deck)) as f:
+        lines = f.read().split("\n")
+    start = next(k for k, ln in enumerate(lines) if ln.startswith(name + " "))
+    text = lines[start]
+    for ln in lines[start + 1:]:
+        if not ln.startswith("+"):
+            break
+        text += " " + ln[1:]
+    return [group.split() for group in re.findall(r"\[([^\]]*)\]", text)]
+
+
+@pytest.mark.parametrize("deck", ["march.sp", "march_words.sp"])
+def test_march_bridges_follow_the_cosim_wrapper(deck):
+    """Each node of the deck's d_cosim instance sits on the bit of the wrapper's vector that
+    carries that pin: d_cosim lists a vector most significant bit first, so a swapped or
+    shifted bit (a dout on the wrong compare, an address bit reversed) fails here."""
+    ins, outs = bridge_nodes(deck, "Abist")
+    for vector, nodes in (("i", ins), ("o", outs)):
+        bits = cosim_bits(vector)
+        width = 1 + max(b for v in bits.values() for b in v)
+        assert len(nodes) == width
+        for port, where in bits.items():
+            names = {"bist_done": ["d_done"], "bist_pass": ["d_pass"]}.get(port)
+            if names is None:
+                names = ([f"d_{port}{k}" for k in range(len(where) - 1, -1, -1)]
+                         if len(where) > 1 else [f"d_{port}"])
+            assert [nodes[width - 1 - b] for b in where] == names, port
+    # the input bridge takes each analog pin to its own digital node
+    analog, digital = bridge_nodes(deck, "Ain")
+    assert digital == [f"d_{n}" for n in analog]
