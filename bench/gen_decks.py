@@ -871,7 +871,10 @@ def march_deck(design, flat, bench):
     lines += wrap_line(["Aout", "["] + [f"d_{n}" for n in outs] + ["]", "["] +
                        [f"{n}_s" for n in outs[:-2]] + ["bist_done", "bist_pass", "]", "to_a"])
     lines += [f"Xb{n} {n} {n}_s vddio 0 sg13g2_buf_1" for n in outs[:-2]]
-    lines += dout_loads([f"dout{i}" for i in range(BITS)])
+    lines += ["* next stage: the controller's input buffer on each dout pin (the routed inval_bist",
+              "* has an sg13g2_buf_1 there: flow/, 6_final.v) and 10 fF of wire; the bridge reads dout"]
+    for k in range(BITS):
+        lines += [f"Xld{k} dbuf{k} dout{k} vddio 0 sg13g2_buf_1", f"Cw{k} dout{k} 0 10f"]
     lines += cell_ics(flat, lambda addr: P.ONES, design)
     lines += [".ic v(xdut.vssa)=0.25   ; as in the macro bench (bench/macro.sp says why)",
               ".option gmin=1e-11   ; as in the macro bench"]
