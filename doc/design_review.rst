@@ -20,8 +20,11 @@ the sense pair's cross-coupling drawn 1.1 um longer on q) fails it. Two more row
 drawn core, ``replica_kick`` and ``precharge_kick`` (at most 1 mV), hold the data
 bitlines' couplings equal: a first drawing coupled bl, not blb, 0.4 fF to rbl, which gave
 the drawn column a 10.8 mV systematic offset at every read (found in the split bench on
-the extracted core, mended by shields). The model's use of the offset's mean and sigma is
-not built yet (pending key ``model``).
+the extracted core, mended by shields). The model (``model/``) takes the offset's mean
+from the drawn, extracted amplifier in inval_core by the sa_offset bench's bisection
+(-0.03 to -0.08 mV on the mean models) and its sigma from each device's threshold
+sensitivity times the kit's Pelgrom terms (9.9-10.1 mV), and signs the mean against each
+data value (``notes/model.md``).
 
 C2. The core is checked only as separate leaf cells
 ---------------------------------------------------

@@ -12,7 +12,12 @@ hides inside the row decode. In standby an array footer lets the cells' source r
 headers cut the wide drivers' leakage. Every block is a hand-written SPICE subcircuit in
 `spice/`; the replica column, its detector and one data column's periphery are also
 drawn (`layout/core.tcl`) and every simulation of the macro uses that drawn core's
-extracted netlist. The benches are plain ngspice decks in `bench/`.
+extracted netlist. The benches are plain ngspice decks in `bench/`. A March C- self-test
+controller, `inval_bist` (SystemVerilog on sg13g2_stdcell, `rtl/`), sits in front of the
+pins and reports pass or fail on one pin; it runs on the transistor macro through
+ngspice's d_cosim and goes through the kit's OpenROAD flow (`flow/`). A Python read model
+(`model/`) predicts the split at sense enable and the read-failure rate from block runs
+of its own. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -37,6 +42,9 @@ extracted netlist. The benches are plain ngspice decks in `bench/`.
      core, columns 1-15 [col_periph]         +----------------------------------------+
         |
         v dout[15:0]
+
+ in front of the pins: [inval_bist] March C- (10N) / every word (2N), launches a, din,
+ en, we on the falling edge, compares dout -> bist_done, bist_pass; mux for mission mode
 ```
 
 ## Results
@@ -44,9 +52,9 @@ extracted netlist. The benches are plain ngspice decks in `bench/`.
 Each figure names its run (below the table) and its netlist: **schematic** (the
 hand-written subcircuits), **schematic + core** (the macro's schematic with the drawn
 core's extracted netlist in place of the replica column, detector and column 0's
-periphery) or **extracted** (a drawn block alone). No figure comes from a model: the
-Python model is not built yet. Figures are on the kit's mean models unless the row draws
-fixed-seed mismatch samples.
+periphery), **extracted** (a drawn block alone), **model** (the Python read model) or
+**RTL** / **flow** (the self-test in Icarus, and through OpenROAD). Figures are on the
+kit's mean models unless the row draws fixed-seed mismatch samples.
 
 Runs:
 - **W**: `make test` (pytest, then `signoff run signoff/core.toml` and `signoff run
@@ -74,7 +82,15 @@ Specification rows (signoff/inval.limits.toml, locked):
 | standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | - | standby | schematic + core | W | met |
 | read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 1.58 pJ | - | macro | schematic + core | W | **missed**; listed |
 | sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic + core | W | met |
-| march_c_minus, march_every_word, model_split_agreement, model_read_failure, bist_* | | - | - | - | - | - | not built yet; listed |
+| march_c_minus: the self-test's full March C- on the transistor macro (d_cosim), pass pin | >= 1 | 1 (tt) | - | march | RTL + schematic + core | V | met |
+| march_every_word: the self-test's 2N mode on the transistor macro, pass pin | >= 1 | 1 (ss, ff, sf, fs) | 1 | march_words | RTL + schematic + core | V | met |
+| model_split_agreement: model split at sense enable against the transistors | <= 15 % | 3.05 % (ff) | 0.48 (ss) to 3.05 (ff) | model | model, schematic + core | V | met |
+| model_read_failure (stretch): failure rate a bit at ss, 1.08 V | <= 1e-6 | 4.55e-23 | - | model | model | V | met |
+| bist_bench: failed checks of the self-test's Icarus bench | 0 | 0 | - | bist_rtl | RTL | V | met |
+| bist_reset: output bits unknown after reset | 0 | 0 | - | bist_rtl | RTL | V | met |
+| bist_route: routing violations | 0 | 0 | - | bist_flow | flow | V | met |
+| bist_setup_slack: slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.483 ns (slow) | 0.483 (slow), 0.684 (fast) | bist_flow | flow | V | met |
+| bist_hold_slack: the same | >= 0 ns | 0.143 ns (fast) | 0.143 (fast), 0.409 (slow) | bist_flow | flow | V | met |
 
 Own rows (signoff/inval.toml: the design review's cases; signoff/core.toml: the drawn
 core):
@@ -126,11 +142,17 @@ Two commands do all set-up on a fresh machine:
   (`make layout`), then `signoff run signoff/core.toml` and `signoff run
   signoff/inval.toml`, whole.
 
-Also: `make layout` (the drawn core into build/layout/), `make crossings` (run X),
-`make decks` (the generated decks from `meas/pattern.py` and spice/).
+Also: `make layout` (the drawn core into build/layout/), `make cosim` (the self-test
+compiled for the march benches' d_cosim), `make bist-rtl` and `make flow` (the
+self-test's Icarus benches and its OpenROAD flow), `make decks` (the generated decks from
+`meas/pattern.py` and spice/); outside CI: `make crossings` (run X), `make model-curves`,
+`make shmoo` and `make curves` (the datasheet's curves; runs M, S and K in
+`doc/datasheet.md`).
 
-The project needs ngspice, magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-venv (numpy, scipy, pytest and matplotlib go into `.venv` from `requirements.txt`), and
+The project needs ngspice (with its d_cosim bridge to Icarus), magic, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, pytest, matplotlib and
+pillow go into `.venv` from `requirements.txt`), and
 **signoff**, the sign-off command that judges every row of the specification at its
 corners and the drawn core's DRC, LVS and extraction. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything
@@ -156,9 +178,13 @@ that failed is on the list of open items, `signoff/pending`.
 | inval_core | spice/inval_core.sp, layout/core.tcl | the drawn core, shields | core_kick, split, macro | replica_kick, precharge_kick |
 | bl_wire | spice/bl_wire.sp | the wiring of columns 1-15's bitline periphery (schematic), as the drawn column's | split, macro | - |
 | parents | spice/column.sp, col_periph.sp, array.sp, periph.sp, inval_macro.sp | instances only | macro, standby | write_read_*, read_access, read_energy, standby_leakage |
+| inval_bist (self-test) | rtl/inval_bist.sv; its benches rtl/tb/; flow/ | falling-edge launch (R7), miscompare registered by pairs of bits for setup at slow | bist_rtl, bist_flow, march, march_words | bist_*, march_c_minus, march_every_word |
+| read model | model/ (equations.py, blocks.py) | the plan's split and failure equations, parameters from its own block runs | model | model_split_agreement, model_read_failure |
 
 Other folders: bench/ (one deck a bench; `gen_decks.py` writes macro, split, sae_pin,
-standby and the flattened decks from `meas/pattern.py` and spice/), meas/ (the benches'
+standby, march, march_words and the flattened decks from `meas/pattern.py` and spice/;
+`march_cosim.sv` is the self-test as d_cosim sees it; `gen_shmoo.py` writes the shmoo
+deck), rtl/ and flow/ (the self-test and its flow), model/ (the read model), meas/ (the benches'
 post steps), tests/ (pytest on written cases in `tests/cases/`, planted faults in
 `tests/faults/`), signoff/ (the configurations, the locked limits copy, `pending`),
 notes/ (design notes and failures), doc/ (the second review's cases, layout pictures).
@@ -177,8 +203,8 @@ macro, split and sae_pin benches):
 | R3 isolation while sae or wen; dout_latch open only with sae | macro bench `r3_write_disturb` (own row r3_dout_holds_in_writes) | r3 0 |
 | R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 94.0 mV (sf, sample 1) over 100 samples |
 | R5 split about a tenth of VDD | split bench on the mean models, own rows split_ceiling (<= 15 %) and bitline_floor (>= 75 %) | met: the larger read's split 10.8-13.3 % of VDD, the read bitline's floor 82.7-85.1 % (mean models) |
-| R6 model's replica delay over the swing VDD - V_trip | model (row model_split_agreement) | not built yet; listed (model) |
-| R7 self-test launches on the falling edge; short bridge delays | self-test (bist rows, march rows) | not built yet; listed |
+| R6 model's replica delay over the swing VDD - V_trip | model bench at every corner (row model_split_agreement): C_rbl (VDD - V_trip)/(k I_rep), V_trip from the drawn detector's DC sweep, I_rep averaged over the swing | met: split_error_pct 0.48-3.05 % (V); the planted k = 4 fault moves the model's split by +40.6 % and the transistors' by +39.4 % (notes/model.md) |
+| R7 self-test launches on the falling edge; short bridge delays | bist_flow hold slack with the macro's output delays (0.3 ns setup, 0.2 ns hold); the RTL bench's check that outputs change only with clk low; march at tt through d_cosim with 10 ps bridges | met: hold 0.143 ns (fast), setup 0.483 ns (slow) (V); march_c_minus passes (V) |
 | R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write; sae_pin bench: a write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (write_read_every_corner 0); sae_pin figures at every corner; ctrl function_errors 0 (C) |
 | R9 early sense must fail a read, judged robustly | sae_pin bench at every corner (row sense_enable_pin_early) | met: 1 wrong bit at every corner; the reads with sae_tst low right |
 | R10 read energy: lean captures, din captured on writes only | macro bench read_energy; clk_gate and din_latch (gclk only in writes: ctrl bench) | **missed**: 1.58 pJ against 1.0; listed after three recorded attempts |
@@ -190,13 +216,13 @@ macro, split and sae_pin benches):
 | R16 iso no later than sae; droop of the high side <= 0.03 VDD | ctrl bench (order check: iso not after sae; done_to_iso_ps, done_to_sae_ps); split bench droop_pct_vdd | iso 127-300 ps and sae 201-476 ps after done (C); droop -1.3 to -1.0 % of VDD (the high side stays above VDD) |
 | R17 standby budget: array-source footer, headers, long-L off devices | standby bench with its shares; own rows cell_standby_leakage, array_source_drop | met: 1.68 nA a bit (bitcell 115 nA, ctrl 77, dout_latch 43, precharge 39, in_latch 39, inval_core 35, din_latch 30, predecoders 20, word-line drivers 13, the rest 19); a cell with its bitlines 0.453 nA; source drop in a read 17.6 mV |
 | R18 the check's run time; crossings as make targets | runs table; CI wall time; `make crossings` (run X) | the check's wall time and CPU-minutes in the runs table; missed (30-minute aim), listed (bench_time); `make crossings`: every row met at the six crossings (run X) |
-| R19 the controller's write and read of every word at the other corners | locked row march_every_word | not built yet; listed |
+| R19 the controller's write and read of every word at the other corners | march_words bench: the self-test's 2N mode on the transistor macro at ss, ff, sf, fs (row march_every_word) | met: pass at all four corners (V) |
 | R20 what is sensed is q - qb when iso closes: lag <= 0.02 VDD | split bench latch_split0_mv, latch_split1_mv, lag_pct_vdd | met: the latch holds 115-128 mV at iso's rise (a 0 and a 1), lag 1.2-1.8 % of VDD (mean models) |
 | R21 replica term >= 0.11 VDD at the worse skew, mean 0.12-0.14 VDD at 1.08 V | split budget (notes/design.md, a one-off copy of the split bench with more nodes saved); bitline_split; split_ceiling | replica term 12.6-13.6 % at sf, 10.6-11.1 % at ff; split 11.8-13.3 % at the 1.08 V corners (means 12.3-13.1 %); the rest -0.3 to -0.9 % |
 | R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the netlist's sum 0.95 pJ (notes/design.md); read_energy missed, listed |
 | R23 standby from the settled source level; retention as DC hold SNM; wake-up from it | benches start from the settled vssa (cell_ic); own row hold_snm_standby (30 samples, every corner); leak_wake bench | hold_snm_standby met (292.3 mV, sf, sample 21); the split bench starts from the settled level (its operating point) and reads after an idle cycle; the macro bench's operating point holds vssa at 0.25 V; bench/leak_wake.sp (wake-up against the earliest word line) is not run by the sign-off, as no row uses it |
 | R24 runs x budget from measured speeds | runs table below | see the runs table; listed (bench_time) |
-| C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV |
+| C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick; the model takes the drawn amplifier's mean offset, signed against each data value | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV; the model's mu_os -0.03 to -0.08 mV (notes/model.md) |
 | C2 the core checked only as leaf cells | inval_core through DRC, LVS and extraction (signoff/core.toml); its extracted netlist in the macro, split and sae_pin benches | DRC, LVS and extraction pass for the 7 drawn cells and the assembled core; `signoff run signoff/core.toml` ends SIGNOFF PASS |
 | C3 a write after a read with sae_tst high can be lost | sae_pin bench (write after an early read with sae_tst high); macro bench; ctrl bench cycles 3-4 | sae_pin figures at every corner (the write landed); ctrl function_errors 0 (C) |
 | C4 nothing holds the split down | own rows split_ceiling and bitline_floor | met: split_ceiling 10.8-13.3 %, bitline_floor 82.7-85.1 % of VDD |

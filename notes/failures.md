@@ -336,3 +336,80 @@ latches resolved, on the 1 ns cap on the step; itl4 = 100 did not help): the cap
 200 ps now, and both run with 0 errors (tt: access and energy within 0.1 %).
 Run: signoff sim signoff/inval.toml macro --corner ss,sf,ff,tt --samples 2 (the samples
 named), and the whole sign-off
+
+## rtl/tb/tb_inval_bist_reset.sv counted all 96 output bits unknown on a clean reset
+Cause: a bench fault, not the controller's: Icarus 13's $isunknown returns 1 for a
+variable bit-select of an unpacked array's element (outs[k][b]), known or not; a
+four-line case printed $isunknown(o[1][b]) = 1 with o[1][b] = 0.
+Fix: each controller's 24 output bits are copied into a plain vector and each bit is
+compared with 0 and 1 (!==); the clean design gives 0, and copies with din's or
+bist_pass's reset removed give 32 and 4.
+Run: make -C rtl check; the two copies in /tmp
+
+## rtl/inval_bist.sv: yosys's own SystemVerilog reader refused it
+Cause: `return` in a function returning a packed struct: read_slang and Icarus took it,
+`read_verilog -sv` (the OpenROAD flow's default reader) stopped with a syntax error.
+Fix: the functions assign their name; both readers give 23 flip-flops (206 and 208
+generic cells).
+Run: yosys -p "read_verilog -sv rtl/inval_bist.sv; synth -top inval_bist; stat", and
+the same with read_slang
+
+## inval_bist flow: setup slack -0.21 ns at the slow corner (row bist_setup_slack, min 0)
+Cause: the read compare was combinational from the macro's dout to the falling-edge
+registers fail_q and bist_pass: dout is valid 4.0 ns after clk rises, which leaves about
+1 ns of the half period, and the 16-bit compare plus the pass logic took about 1.1 ns
+at slow (1.08 V, 125 C) after the input buffer, with 0.2 ns clock uncertainty and the
+register's 0.22 ns setup. The flow's repair_timing could not close it (RSZ-0062).
+Fix (rtl/inval_bist.sv): the read's miscompare is registered at that falling edge by
+pairs of bits (mis_q, 8 registers: an XNOR and an AOI gate after dout's buffer) and ORed
+into the fail flag at the next one, a whole period later; bist_done rises one edge later
+(10N + 2 = 162, 2N + 2 = 34). Setup 0.4829 ns at slow (on dout -> mis_q), hold 0.1425 ns
+at fast, 0 routing violations; the budgets (dout 4.0 ns, uncertainty, derate) are
+unchanged. One register a bit gave 0.47 ns for 16 registers, one a group of four
+0.22 ns for 4 (notes/flow.md).
+Run: flow/run.sh, which showed the miss; the fix through `make flow` and `signoff sim
+signoff/inval.toml bist_flow --corner tt`; the three variants through flow/run.sh with
+INVAL_RTL and INVAL_FLOW_WORK naming copies in /tmp; make -C rtl check, lint and gls
+
+## model: the split read 7-11 % high at every corner (first cut)
+Cause: C_bl was the read line's load with the other line held at VDD. In a read the high
+line floats (precharge off) and follows the read line through 3.2-3.4 fF between them
+(through the amplifier and the column; the share of each was not split out): blb
+fell 12 mV while bl fell 158 mV at tt. Tried first: the cell current's drop as its
+bitline falls (a DC sweep of I(V_wl, V_bl): 3 % over 200 mV, not the cause) and a block
+run of the column with the split run's word line replayed (143 mV against the
+transistors' 147 and the model's 157 at tt: the bitline's load, not the circuit around
+it, was wrong).
+Fix: the block run measures the coupling too (the held line's charge while the other
+ramps), and C_bl is the load with the high line floating, (C_1 C_2 - C_c^2)/(C_2 - C_c):
+split_error_pct 0.3-3.1 % at the five corners.
+Run: signoff sim signoff/inval.toml model --corner tt,ss,ff,sf,fs --samples 0
+
+## model: the latch split read 13-21 % high (R20's first-order lag)
+Cause: dV_iso as a first-order lag, R_iso C_q (I_cell/C_bl) decaying from the word
+line's end to iso's rise, gave 5.5 mV at tt against the transistors' 18.6 mV: the latch
+nodes stop short of the bitlines while iso is still open (the tail is off and the
+pair's sources float), which no RC lag holds.
+Fix: dV_iso from a block run: a data column drawn by I_cell for the read's effective
+time, sae and iso replayed from the split run; the latch split then agrees within 4 %.
+Run: the model at tt
+
+## model: a run failed on an ngspice warning; the DC sweeps missed VDD at 1.04 and 1.16 V
+Cause: "Warning: singular matrix" of the split circuit's operating point (tt at 1.08 V)
+matched the model's error pattern; a sweep step of VDD/120 ended a step short of VDD.
+Fix: warnings no longer fail a run (errors, aborted analyses, missing vectors do); the
+sweeps run 5-10 mV past VDD and each figure is read at VDD by interpolation.
+Run: signoff sim signoff/inval.toml model --corner ss --samples 0 --at vdd=1.0,...,1.32
+
+## macro bench at tt, 1.08 V (outside the sign-off's corners): "Timestep too small"
+Cause: the run for the access-against-supply curve (`make curves`) stopped at 314.4 ns
+(cycle 31, a read of word 14 after one of word 13: every dout rises) in the a3 capture
+latch's clock inverter, with the deck's 200 ps step cap and gmin 1e-11; a rerun of the same
+deck stops at the same point. It is numerical: the same deck with a 100 ps cap, or with
+gmin 1e-10, runs to the end with 0 errors (access 1.9251 and 1.9245 ns, read energy 1.285
+and 1.302 pJ: the energy moves 1.3 % with the solver's settings).
+Fix: not made in the committed deck: its 200 ps cap runs all 15 runs of the sign-off (the
+five corners and ten mismatch samples), and a change would have to be shown on all of them
+again. The datasheet gives the 1.08 V point from the 100 ps one-off run and says so.
+Run: signoff sim signoff/inval.toml macro --corner tt --samples 0 --at vdd=1.08 (the
+committed deck, and copies with `tran 200p 333.0n 0 100p` or `.option gmin=1e-10`)
