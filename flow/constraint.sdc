@@ -16,8 +16,8 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Drivers and loads. Every input is driven by a kit buffer (sg13g2_buf_4, the
-# specification's default driver); the clock port's transition comes from the same cell.
+# Drivers and loads. Every input is driven by a kit buffer (sg13g2_buf_4, as the
+# benches drive the macro's clock); the clock port's transition comes from the same cell.
 set non_clock_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # macro pins: one kit buffer's input (sg13g2_buf_1 A, 2.3 fF) plus about 2.7 fF of wire
@@ -35,8 +35,8 @@ set_load $result_load [get_ports {bist_done bist_pass}]
 set_output_delay -clock clk -max 0.3 $macro_ins
 set_output_delay -clock clk -min -0.2 $macro_ins
 
-# dout: the macro's read data, valid at most 4.0 ns after clk rises (its access limit),
-# compared by the controller on the following falling edge. It holds until the next
+# dout: the macro's read data, valid at most 4.0 ns after clk rises (its access limit);
+# the controller registers its miscompare on the following falling edge. It holds until the next
 # read's access: -min 0 claims none of that.
 set_input_delay -clock clk -max 4.0 [get_ports {dout[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {dout[*]}]

@@ -57,10 +57,14 @@ periphery), **extracted** (a drawn block alone), **model** (the Python read mode
 kit's mean models unless the row draws fixed-seed mismatch samples.
 
 Runs:
-- **W**: `make test` (pytest, then `signoff run signoff/core.toml` and `signoff run
-  signoff/inval.toml`) in `.ci/run` on a clean clone of commit aa85609 with an empty HOME,
+- **V**: `make test` (pytest, then `signoff run signoff/core.toml` and `signoff run
+  signoff/inval.toml`) in `.ci/run` on a clean clone of commit adfe169 with an empty HOME,
   8 cores, nothing else running; its reports are build/signoff/core/ and
-  build/signoff/inval/ (report.json, spec/table.md).
+  build/signoff/inval/ (report.json, spec/table.md, spec/values.csv). The circuits (spice/,
+  the drawn core) are those of the previous runs; the rows they share gave the same
+  figures.
+- **K**, **S**, **M**: `make curves`, `make shmoo`, `make model-curves`, outside CI, on the
+  same circuits (notes/curves.md, notes/model.md).
 - **C**: `signoff sim signoff/inval.toml ctrl --corner tt,ss,ff,sf,fs`, the ctrl
   development bench (no row uses it, so the whole sign-off does not run it), on the
   same circuits.
@@ -71,17 +75,17 @@ Specification rows (signoff/inval.limits.toml, locked):
 
 | row | limit | worst (where) | range | bench | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | schematic + core | W | met |
-| write_read_every_corner: wrong bits, 2 mismatch samples at each of 5 corners | 0 | 0 (all 10 samples) | - | macro | schematic + core | W | met |
-| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | W | met |
-| read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | W | met |
-| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 94.0 mV (sf, sample 1) | 94.0 to 169.6 | split | schematic + core | W | met |
-| sense_offset_sigma: 30 samples a corner | <= 15 mV | 10.60 mV (tt) | 10.47 to 10.60 | sa_offset | schematic | W | met |
-| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 to 260.1 | snm | schematic | W | met |
-| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 to 557.8 | write | schematic | W | met |
-| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | - | standby | schematic + core | W | met |
-| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 1.58 pJ | - | macro | schematic + core | W | **missed**; listed |
-| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic + core | W | met |
+| write_read_typical: wrong bits, whole macro at typical | 0 | 0 (tt) | - | macro | schematic + core | V | met |
+| write_read_every_corner: wrong bits, 2 mismatch samples at each of 5 corners | 0 | 0 (all 10 samples) | - | macro | schematic + core | V | met |
+| read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | V | met |
+| read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | V | met |
+| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 94.0 mV (sf, sample 1) | 94.0 to 169.6 | split | schematic + core | V | met |
+| sense_offset_sigma: 30 samples a corner | <= 15 mV | 10.60 mV (tt) | 10.47 to 10.60 | sa_offset | schematic | V | met |
+| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 to 260.1 | snm | schematic | V | met |
+| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 to 557.8 | write | schematic | V | met |
+| standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | - | standby | schematic + core | V | met |
+| read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 1.58 pJ | - | macro | schematic + core | V | **missed**; listed |
+| sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic + core | V | met |
 | march_c_minus: the self-test's full March C- on the transistor macro (d_cosim), pass pin | >= 1 | 1 (tt) | - | march | RTL + schematic + core | V | met |
 | march_every_word: the self-test's 2N mode on the transistor macro, pass pin | >= 1 | 1 (ss, ff, sf, fs) | 1 | march_words | RTL + schematic + core | V | met |
 | model_split_agreement: model split at sense enable against the transistors | <= 15 % | 3.05 % (ff) | 0.48 (ss) to 3.05 (ff) | model | model, schematic + core | V | met |
@@ -97,21 +101,21 @@ core):
 
 | row | limit | worst (where) | range | bench | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 13.3 % (ss) | 10.8 to 13.3 | split | schematic + core | W | met |
-| bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.7 % (fs) | 82.7 to 85.1 | split | schematic + core | W | met |
-| input_setup: a, din, en, we, the worse capture and polarity | <= 300 ps | 210.6 ps (ss) | 74.4 to 210.6 | capture | schematic | W | met |
-| input_hold: the same | <= 200 ps | 82.8 ps (ss) | 32.3 to 82.8 | capture | schematic | W | met |
-| hold_snm_standby: hold SNM on the settled array source, worst of 30 | >= 100 mV | 292.3 mV (sf, sample 21) | 292.3 to 446.6 | hold | schematic | W | met |
-| cell_standby_leakage: a cell with its bitlines, ff, 1.32 V, 85 C | <= 0.6 nA | 0.453 nA | - | leak_foot | schematic | W | met |
-| array_source_drop: vssa while a row and the replica read | <= 20 mV | 17.6 mV (ff) | 9.5 to 17.6 | leak_foot | schematic | W | met |
-| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes | 0 | 0, 0, 0 (tt) | - | macro | schematic + core | W | met |
-| drawn_sense_offset: the drawn amplifier's offset, mean models | within +-2 mV | -0.05 mV (every corner: within the bisection's step) | - | core_sa_offset | extracted | W | met |
-| replica_load_ratio: rbl's load over a data bitline's | 0.95 to 1.05 | 0.997 (ff) | 0.997 to 1.001 | core_rbl | extracted | W | met |
-| detector_trip: the drawn detector's DC trip | 50 to 60 % VDD | 57.9 % (sf) | 53.5 to 57.9 | core_det | extracted | W | met |
-| precharge_restore: a bitline written to 0 back within 10 mV | <= 1.25 ns | 1.02 ns (ss) | 0.41 to 1.02 | core_pc | extracted | W | met |
-| write_time: wen to bl below 0.1 V, the cell flipping | <= 1.0 ns | 0.68 ns (ss) | 0.29 to 0.68 | core_wd | extracted | W | met |
-| cdev_match: C_dev on bl over blb | 0.98 to 1.02 | 1.003 (ff) | 1.003 | core_cdev | extracted | W | met |
-| replica_kick, precharge_kick: bl - blb moved by rbl's fall, by pre_n's rise | within +-1 mV | -0.06 mV, 0.10 mV (ff) | - | core_kick | extracted | W | met |
+| split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 13.3 % (ss) | 10.8 to 13.3 | split | schematic + core | V | met |
+| bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.7 % (fs) | 82.7 to 85.1 | split | schematic + core | V | met |
+| input_setup: a, din, en, we, the worse capture and polarity | <= 300 ps | 210.6 ps (ss) | 74.4 to 210.6 | capture | schematic | V | met |
+| input_hold: the same | <= 200 ps | 82.8 ps (ss) | 32.3 to 82.8 | capture | schematic | V | met |
+| hold_snm_standby: hold SNM on the settled array source, worst of 30 | >= 100 mV | 292.3 mV (sf, sample 21) | 292.3 to 446.6 | hold | schematic | V | met |
+| cell_standby_leakage: a cell with its bitlines, ff, 1.32 V, 85 C | <= 0.6 nA | 0.453 nA | - | leak_foot | schematic | V | met |
+| array_source_drop: vssa while a row and the replica read | <= 20 mV | 17.6 mV (ff) | 9.5 to 17.6 | leak_foot | schematic | V | met |
+| r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes | 0 | 0, 0, 0 (tt) | - | macro | schematic + core | V | met |
+| drawn_sense_offset: the drawn amplifier's offset, mean models | within +-2 mV | -0.05 mV (every corner: within the bisection's step) | - | core_sa_offset | extracted | V | met |
+| replica_load_ratio: rbl's load over a data bitline's | 0.95 to 1.05 | 0.997 (ff) | 0.997 to 1.001 | core_rbl | extracted | V | met |
+| detector_trip: the drawn detector's DC trip | 50 to 60 % VDD | 57.9 % (sf) | 53.5 to 57.9 | core_det | extracted | V | met |
+| precharge_restore: a bitline written to 0 back within 10 mV | <= 1.25 ns | 1.02 ns (ss) | 0.41 to 1.02 | core_pc | extracted | V | met |
+| write_time: wen to bl below 0.1 V, the cell flipping | <= 1.0 ns | 0.68 ns (ss) | 0.29 to 0.68 | core_wd | extracted | V | met |
+| cdev_match: C_dev on bl over blb | 0.98 to 1.02 | 1.003 (ff) | 1.003 | core_cdev | extracted | V | met |
+| replica_kick, precharge_kick: bl - blb moved by rbl's fall, by pre_n's rise | within +-1 mV | -0.06 mV, 0.10 mV (ff) | - | core_kick | extracted | V | met |
 
 At the crossings (run X, every row met): split_max_pct_vdd 10.96-14.08 % (ss, -40 C,
 1.08 V the highest), floor 81.98-85.24 %, bitline latch split 99-133 mV; read SNM worst
@@ -193,7 +197,7 @@ notes/ (design notes and failures), doc/ (the second review's cases, layout pict
 
 The plan's design review found R1-R24 (R14-R24 from the first circuit's measurements);
 the second review's cases C1-C4 are in `doc/design_review.rst`. Each finding, the test
-or run that shows it, and its result (run W unless named; schematic + core for the
+or run that shows it, and its result (run V unless named; schematic + core for the
 macro, split and sae_pin benches):
 
 | finding | shown by | result |
@@ -208,7 +212,7 @@ macro, split and sae_pin benches):
 | R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write; sae_pin bench: a write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (write_read_every_corner 0); sae_pin figures at every corner; ctrl function_errors 0 (C) |
 | R9 early sense must fail a read, judged robustly | sae_pin bench at every corner (row sense_enable_pin_early) | met: 1 wrong bit at every corner; the reads with sae_tst low right |
 | R10 read energy: lean captures, din captured on writes only | macro bench read_energy; clk_gate and din_latch (gclk only in writes: ctrl bench) | **missed**: 1.58 pJ against 1.0; listed after three recorded attempts |
-| R11 simulation budgets | runs table below | macro and split over their budgets; listed (bench_time) |
+| R11 simulation budgets | runs table below | **missed**: macro, march, march_words and split over their budgets, the whole run about 333 CPU-minutes against about 291 (V); listed (bench_time) |
 | R12 standby: macro's vdd alone, lean latches | standby bench at ff, 1.32 V, 85 C | met: 1.68 nA a bit |
 | R13 wl_en through a dummy latch-and-predecoder path | macro bench (consecutive rows with differing data, r2); ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 98 (ff) to 264 ps (ss) after the last predecoded line (C) |
 | R14 the replica must stop the bitline at about a tenth of VDD | split bench, split_ceiling, bitline_split; the split budget in notes/design.md | met: split 10.8-13.3 % of VDD on the mean models, least 94.0 mV with mismatch; the budget at each corner in notes/design.md |
@@ -221,7 +225,7 @@ macro, split and sae_pin benches):
 | R21 replica term >= 0.11 VDD at the worse skew, mean 0.12-0.14 VDD at 1.08 V | split budget (notes/design.md, a one-off copy of the split bench with more nodes saved); bitline_split; split_ceiling | replica term 12.6-13.6 % at sf, 10.6-11.1 % at ff; split 11.8-13.3 % at the 1.08 V corners (means 12.3-13.1 %); the rest -0.3 to -0.9 % |
 | R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the netlist's sum 0.95 pJ (notes/design.md); read_energy missed, listed |
 | R23 standby from the settled source level; retention as DC hold SNM; wake-up from it | benches start from the settled vssa (cell_ic); own row hold_snm_standby (30 samples, every corner); leak_wake bench | hold_snm_standby met (292.3 mV, sf, sample 21); the split bench starts from the settled level (its operating point) and reads after an idle cycle; the macro bench's operating point holds vssa at 0.25 V; bench/leak_wake.sp (wake-up against the earliest word line) is not run by the sign-off, as no row uses it |
-| R24 runs x budget from measured speeds | runs table below | see the runs table; listed (bench_time) |
+| R24 runs x budget from measured speeds | runs table below (the plan's budget a run and CPU-minutes beside the measured ones) | **missed**: about 333 CPU-minutes, 65 minutes of wall time (V); listed (bench_time) |
 | C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick; the model takes the drawn amplifier's mean offset, signed against each data value | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV; the model's mu_os -0.03 to -0.08 mV (notes/model.md) |
 | C2 the core checked only as leaf cells | inval_core through DRC, LVS and extraction (signoff/core.toml); its extracted netlist in the macro, split and sae_pin benches | DRC, LVS and extraction pass for the 7 drawn cells and the assembled core; `signoff run signoff/core.toml` ends SIGNOFF PASS |
 | C3 a write after a read with sae_tst high can be lost | sae_pin bench (write after an early read with sae_tst high); macro bench; ctrl bench cycles 3-4 | sae_pin figures at every corner (the write landed); ctrl function_errors 0 (C) |
@@ -229,32 +233,35 @@ macro, split and sae_pin benches):
 
 ## Runs
 
-Run W is `.ci/run` on a clean clone of commit aa85609 with an empty HOME, 8 cores, nothing
-else running: pytest, the drawn core, then `signoff run signoff/core.toml` and `signoff
-run signoff/inval.toml`, 8 runs at a time. A run's time below is from its deck's writing
-to its last file (so with 8 runs sharing the cores); the budgets are the plan's (R11,
-R24), for one thread.
+Run V is `.ci/run` on a clean clone of commit adfe169 with an empty HOME, 8 cores, nothing
+else running: pytest, the drawn core, the self-test compiled for d_cosim, then `signoff run
+signoff/core.toml` and `signoff run signoff/inval.toml`, 8 runs at a time. A run's time
+below is from its deck's writing to its last file (so with up to 8 runs sharing the
+cores); the budgets are the plan's (R11, R24), for one thread.
 
-| bench | runs in W | a run (median / max) | CPU-minutes | budget a run | status |
+| bench | runs in V | a run (median / max) | CPU-minutes | plan: a run / CPU-minutes | status |
 |---|---|---|---|---|---|
-| macro (an idle cycle and 32 cycles of 10 ns, the whole macro, 200 ps step cap) | 15 | 616 s / 768 s | 157.4 | 8 min (R24) | **missed**; listed (bench_time) |
-| split (short read path, 3 cycles of 5 ns, 20 ps step cap) | 105 | 39.0 s / 53.5 s | 70.6 | 10 s | **missed**; listed (bench_time) |
-| sae_pin (short read path, 11 cycles of 10 ns) | 5 | 87.1 s / 93.4 s | 7.1 | - | |
-| capture (input captures, 22 bisection runs) | 5 | 96.8 s / 98.0 s | 8.0 | - | |
-| standby (whole macro idle) | 1 | 73.1 s | 1.2 | - | |
-| sa_offset (one amplifier, 10 bisection runs) | 150 | 2.2 s / 4.0 s | 6.2 | 4 s | met |
-| hold (one cell, butterfly on the raised source) | 150 | 1.0 s / 1.7 s | 2.5 | 2 s | met |
-| snm, write (one cell) | 300 | 0.4 s / 0.8 s | 2.4 | 2 s | met |
-| leak_foot (DC) | 6 | 0.3 s / 0.5 s | 0.0 | - | |
-| core_* (drawn blocks, extracted) | 35 | 0.2-4.1 s (medians) | 1.1 | - | |
-| planted faults (read_snm at 5 corners x 30 samples; drawn_sense_offset) | - | 12 s and 6 s | - | - | caught |
-| all runs | 977 | | 256.5 | about 291 CPU-minutes (R24) | within |
+| macro (an idle cycle and 32 cycles of 10 ns, the whole macro, 200 ps step cap) | 15 | 519 s / 658 s | 132.2 | 8 min / 120 | **missed**; listed (bench_time) |
+| march (the full March C-: 163 cycles of the whole macro, the self-test in Icarus) | 1 | 3231 s | 53.9 | 40 min / 40 | **missed**; listed (bench_time) |
+| march_words (the 2N mode, 35 cycles, at ss, ff, sf, fs) | 4 | 719 s / 741 s | 47.7 | 8 min / 32 | **missed**; listed (bench_time) |
+| split (short read path, 3 cycles of 5 ns, 20 ps step cap) | 105 | 35.1 s / 40.2 s | 61.2 | 15 s / 26 | **missed**; listed (bench_time) |
+| sa_offset, snm, write, hold (one amplifier or cell) | 600 | 0.4-1.9 s (medians) | 9.2 | 4, 2, 2 s / 20 | met |
+| sae_pin, standby | 6 | 82 s, 71 s | 8.0 | 1-2 min / 8 | met |
+| capture (input captures, 22 bisection runs) | 5 | 85 s / 87 s | 7.1 | - | |
+| model (the block runs and the split circuit, a corner; ss twice: its own row at 1.08 V) | 6 | 66 s / 84 s | 6.9 | 3 min / 15 | met |
+| bist_flow (OpenROAD, 2 cores), bist_rtl (Icarus) | 2 | 82 s, 0.4 s | 1.4 | - / 15 with DRC, LVS, extraction | met |
+| leak_foot (DC); core_* (drawn blocks, extracted, signoff/core.toml) | 41 | 0.3 s; 0.2-4 s | 1.0 | | |
+| planted faults (read_snm at 5 corners x 30 samples; split_ceiling with the core redrawn; bist_bench; drawn_sense_offset) | - | 102 s and 6 s of wall time | about 5 | 15 | caught |
+| all runs | 785 | | about 333 | about 291 CPU-minutes (R24) | **missed**; listed (bench_time) |
 
-CI wall time: `.ci/run` took 1983 s (33 min) on 8 cores, of which the inval spec check
-1938 s; it ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for
-signoff/inval.toml, every failure on the list in signoff/pending (read_energy and the
-parts not built yet).
+CI wall time: `.ci/run` took 3892 s (65 min) on 8 cores, of which the inval sign-off 3757 s
+of spec runs and 102 s of faults; it ended `SIGNOFF PASS` for signoff/core.toml and
+`SIGNOFF OPEN` for signoff/inval.toml, the one failure (read_energy) on the list in
+signoff/pending. The full march sets the wall time: signoff started it 9 minutes in and it
+ran 54 minutes, the last 25 of them alone. The march runs about 200 time points a cycle
+(the macro bench about 100); the solver settings tried to shorten it and the split bench,
+with their figures, are in notes/failures.md ("The check's run time").
 
 Run C (the ctrl bench at five corners) and run X (`make crossings -j 4`: 973 s of runs,
-247 s of wall time) were made on the same circuits as W. The whole check misses the
+247 s of wall time) were made on the same circuits as V. The whole check misses the
 specification's 30-minute aim: `bench_time` in signoff/pending gives the figures.

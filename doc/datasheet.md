@@ -150,8 +150,10 @@ Own rows (the design review's cases and the drawn core), run V:
 
 ## Curves
 
-The split at sense enable over the corners (split bench, mean models, each data value,
-run K; the least of the 20 mismatch samples a corner from run V):
+The split at sense enable over the corners (split bench, mean models, each data value:
+146.8 / 144.5 mV at tt, 139.4 / 143.7 at ss, 142.6 / 136.3 at ff, 137.5 / 127.8 at sf,
+142.4 / 136.3 at fs, run K; the least of the 20 mismatch samples a corner, run V: 105.0,
+98.8, 103.6, 94.0 and 100.8 mV):
 
 ![split at sense enable over corners](split_corners.png)
 
@@ -218,8 +220,9 @@ bridges): the full March C- passes at tt and the 2N mode at ss, ff, sf and fs (r
 ## Runs
 
 - **V**: `.ci/run` (pytest, the drawn core, `signoff run signoff/core.toml`, `signoff run
-  signoff/inval.toml`) on a clean clone with an empty HOME, 8 cores; the README names
-  its commit and times.
+  signoff/inval.toml`) on a clean clone of commit adfe169 with an empty HOME, 8 cores:
+  3892 s, `SIGNOFF PASS` for the drawn core's configuration and `SIGNOFF OPEN` for the
+  macro's (read energy, listed); run times in the README.
 - **K**: `make curves` (doc/curves.py: butterfly, access, split), **S**: `make shmoo`,
   **M**: `make model-curves`, each outside CI; their commands, run times and every point
   in notes/curves.md and notes/model.md.

@@ -128,9 +128,9 @@ Split bench, mean models, each read's bitline split at sae's 50 % rise
 | sf 1.08 V | 137.5 mV | 127.8 mV | 127.8 | 12.73 |
 | fs 1.08 V | 142.4 mV | 136.3 mV | 136.3 | 13.18 |
 
-Limit line: 80 mV (bitline_split). The least of the 20 mismatch samples a corner is not
-drawn: no whole sign-off run's build/signoff/inval/spec/values.csv existed when the
-PNGs were made. `doc/curves.py split` draws it from that file when it is there.
+Limit line: 80 mV (bitline_split). The least of the 20 mismatch samples a corner, from
+run V's build/signoff/inval/spec/values.csv (.ci/run on commit adfe169; `doc/curves.py
+split` drew the PNG again with it): tt 105.0, ss 98.8, ff 103.6, sf 94.0, fs 100.8 mV.
 
 ## Seen in the runs (other files)
 

@@ -413,3 +413,28 @@ five corners and ten mismatch samples), and a change would have to be shown on a
 again. The datasheet gives the 1.08 V point from the 100 ps one-off run and says so.
 Run: signoff sim signoff/inval.toml macro --corner tt --samples 0 --at vdd=1.08 (the
 committed deck, and copies with `tran 200p 333.0n 0 100p` or `.option gmin=1e-10`)
+
+## The check's run time: the march adds about two CPU-hours (bench_time, R11, R18, R24)
+Cause: the full March C- is 163 cycles of the whole transistor macro and ran 63 minutes on
+one thread (a development run beside others: about 33,500 time points, some 200 a cycle
+against the macro bench's 100, as the controller's inputs change at every falling edge
+with the precharge, and din carries the word expected in reads); the 2N mode 14 minutes a
+corner. With the model (about a minute a corner) and the flow (about 90 s), the check's
+runs come to about 385 CPU-minutes against the plan's 291, and the march, which signoff
+starts in the locked rows' order (after the first wave of macro runs), sets the wall time.
+Tried, each measured on one deck (none taken unless said):
+- the march_words deck at tt cut to 60 ns (6 cycles), against its settings (gear, 200 ps cap:
+  178 s, 1,085 points, 288 rejected, 44 s of it the operating point): method=trap 152 s,
+  reltol 2e-3 150 s, a 1 ns cap 162 s. The 15 % of trap or reltol would not close the gap,
+  and each moves the macro bench's figures (its access and energy by 2-3 % with trap); the
+  march's pass pin alone would not show a changed read.
+- the split bench (105 runs; 20 ps cap, 33 s, 957 points, 2,845 iterations): trtol 1 with a
+  200 or 100 ps cap: 563-608 points but 206 rejected, the same 41-44 s; a 50 ps cap: 32 s,
+  but the split read 114.2 against 144.5 mV (21 % low); method=trap 31 s (the cap binds);
+  bypass 37 s, noopiter 30 s (the operating point's 500 iterations to 400): within noise.
+- taken: the march benches' dout into the controller's own input buffer (an sg13g2_buf_1,
+  as the routed controller has) in place of a flip-flop D input: about 350 fewer devices,
+  and the next stage that the controller really is.
+Left: listed in signoff/pending (bench_time) with the figures of the whole run.
+Run: signoff sim signoff/inval.toml march_words --corner tt (copies of the deck cut to
+60 ns), signoff sim signoff/inval.toml split --corner tt --samples 0 (copies), rusage all
