@@ -55,11 +55,8 @@ def tst_source(seq):
 
 
 def offset_sources(seq):
-    """A small imbalance against each early read's data: the amplifier's offset is zero on
-    the mean models, where rounding decides a read with no split, differently from run to
-    run. 60 nA (the sae_pin bench's 20 MOhm at 1.2 V) drawn from the high side of the
-    read through the early read's cycle pulls the bitlines the wrong way by about 0.5 mV
-    by an early sense enable: a read with no split then fails, both ways, in every run."""
+    """A current source against each early read's data, one a cycle; the deck's comment
+    lines below give the reason and the size."""
     out = ["* The amplifier's input offset is zero on the mean models, where rounding decides a",
            "* read with no split (0 or 1 from run to run). 60 nA, the sae_pin bench's 20 MOhm",
            "* at 1.2 V, drawn from the side that should stay high through each early read's",
@@ -68,7 +65,7 @@ def offset_sources(seq):
     for n, c in enumerate(seq.cycles):
         if not c.sae_tst:
             continue
-        side = "xcol.bl" if c.data & 1 else "xcol.blb"  # the read of a 1 pulls blb
+        side = "xcol.bl" if c.data & 1 else "xcol.blb"  # a read of 1 draws blb: bl stays high
         on = seq.edge(n) - P.SETUP_SHARE * seq.period
         off = seq.t_end - P.EDGE if n + 1 >= len(seq.cycles) else \
             seq.edge(n + 1) - P.SETUP_SHARE * seq.period
