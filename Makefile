@@ -94,8 +94,8 @@ flow:
 
 # the datasheet's curves, outside CI, into build/curves/ and doc/ (doc/curves.py; figures
 # and run times in notes/curves.md). make shmoo: the sae_tst shmoo (bench/shmoo.sp, from
-# bench/gen_shmoo.py) at tt at 1.08, 1.2 and 1.32 V, 8 transients of about 40 s a supply
-# (about 16 CPU-minutes, 8 minutes on 2 cores); doc/shmoo.png. make curves:
+# bench/gen_shmoo.py) at tt, ss and ff at 1.08, 1.2 and 1.32 V, 8 transients of 30-50 s a
+# supply (about 45 CPU-minutes, 25 minutes on 2 cores); doc/shmoo.png. make curves:
 # the snm bench's butterfly at fs, 1.08 V (mean models and 30 samples), the macro's access
 # at tt at three supplies (three runs of about 10 minutes) and the split bench at the
 # five corners (about 40 s a run); doc/butterfly_fs.png, access_vdd.png, split_corners.png.
@@ -105,6 +105,8 @@ SIM     := signoff sim signoff/inval.toml
 shmoo: venv layout
 	$(PY) bench/gen_shmoo.py
 	$(SIM) shmoo --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 2 --out $(CURVES)/shmoo_tt
+	$(SIM) shmoo --corner ss --samples 0 --at vdd=1.08,1.2,1.32 -j 2 --out $(CURVES)/shmoo_ss
+	$(SIM) shmoo --corner ff --samples 0 --at vdd=1.08,1.2,1.32 -j 2 --out $(CURVES)/shmoo_ff
 	$(PY) doc/curves.py shmoo
 
 curves: venv layout

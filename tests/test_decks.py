@@ -95,9 +95,18 @@ def bridge_nodes(deck, name):
 
 
 @pytest.mark.parametrize("deck", ["march.sp", "march_words.sp"])
-def test_march_bridges_follow_the_cosim_wrapper(deck):
-    """Each node of the deck's d_cosim instance sits on the bit of the wrapper's vector that
-    carries that pin: d_cosim lists a vector most significant bit first, so a swapped or
+def test_march_decks_take_the_shared_bridges_and_keep_their_cosim_model(deck):
+    """Both march decks include bench/march_dut.sp (the bridges and instances) and each keeps
+    its own d_cosim .model line, the line whose path signoff points at the run's copy."""
+    with open(os.path.join(ROOT, "bench", deck)) as f:
+        lines = f.read().split("\n")
+    assert any(ln.startswith(".include bench/march_dut.sp") for ln in lines)
+    assert sum(1 for ln in lines if ln.startswith(".model bist d_cosim")) == 1
+
+
+def test_march_bridges_follow_the_cosim_wrapper(deck="march_dut.sp"):
+    """Each node of the march decks' d_cosim instance sits on the bit of the wrapper's vector
+    that carries that pin: d_cosim lists a vector most significant bit first, so a swapped or
     shifted bit (a dout on the wrong compare, an address bit reversed) fails here."""
     ins, outs = bridge_nodes(deck, "Abist")
     for vector, nodes in (("i", ins), ("o", outs)):

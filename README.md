@@ -223,7 +223,7 @@ macro, split and sae_pin benches):
 | R19 the controller's write and read of every word at the other corners | march_words bench: the self-test's 2N mode on the transistor macro at ss, ff, sf, fs (row march_every_word) | met: pass at all four corners (V) |
 | R20 what is sensed is q - qb when iso closes: lag <= 0.02 VDD | split bench latch_split0_mv, latch_split1_mv, lag_pct_vdd | met: the latch holds 115-128 mV at iso's rise (a 0 and a 1), lag 1.2-1.8 % of VDD (mean models) |
 | R21 replica term >= 0.11 VDD at the worse skew, mean 0.12-0.14 VDD at 1.08 V | split budget (notes/design.md, a one-off copy of the split bench with more nodes saved); bitline_split; split_ceiling | replica term 12.6-13.6 % at sf, 10.6-11.1 % at ff; split 11.8-13.3 % at the 1.08 V corners (means 12.3-13.1 %); the rest -0.3 to -0.9 % |
-| R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the netlist's sum 0.95 pJ (notes/design.md); read_energy missed, listed |
+| R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the lines that must swing about 1.0 pJ at the present blocks' capacitances (notes/design.md); read_energy missed, listed |
 | R23 standby from the settled source level; retention as DC hold SNM; wake-up from it | benches start from the settled vssa (cell_ic); own row hold_snm_standby (30 samples, every corner); leak_wake bench | hold_snm_standby met (292.3 mV, sf, sample 21); the split bench starts from the settled level (its operating point) and reads after an idle cycle; the macro bench's operating point holds vssa at 0.25 V; bench/leak_wake.sp (wake-up against the earliest word line) is not run by the sign-off, as no row uses it |
 | R24 runs x budget from measured speeds | runs table below (the plan's budget a run and CPU-minutes beside the measured ones) | **missed**: about 333 CPU-minutes, 65 minutes of wall time (V); listed (bench_time) |
 | C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick; the model takes the drawn amplifier's mean offset, signed against each data value | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV; the model's mu_os -0.03 to -0.08 mV (notes/model.md) |

@@ -173,12 +173,14 @@ far below 1e-9 are the model's arithmetic, not a measured tail (notes/model.md).
 ![failure probability against supply](pfail_vdd.png)
 ![failure probability against sense timing](pfail_sense_time.png)
 
-The sae_tst shmoo against supply at tt (run S; bench/shmoo.sp, a read of 0 and of 1
-with the same history, the edge swept after clk): the earliest passing edge is 547 ps
-at 1.08 V, 405 ps at 1.20 V and 313 ps at 1.32 V; the replica alone fires sense enable
-at 1262, 990 and 815 ps. At the earliest passing edge the split is only 4-35 mV: with the
-amplifier's offset (sigma 10.6 mV) a part needs a later edge. The shmoo at ss and ff was
-not run.
+The sae_tst shmoo against supply at tt, ss and ff (run S; bench/shmoo.sp, mean models,
+a read of 0 and of 1 with the same history, the edge swept after clk): the earliest
+passing edge is 547 ps at 1.08 V, 405 ps at 1.20 V and 313 ps at 1.32 V at tt, while the
+replica alone fires sense enable at 1262, 990 and 815 ps; at ss 545 ps (1.20 V) and
+401 ps (1.32 V), and at 1.08 V no edge of the grid before the replica's own sense enable
+(1605 ps) passes (the grid has no point between 541 and 1941 ps); at ff 455, 314 and
+266 ps. At the earliest passing edge the split is only 2-66 mV: with the amplifier's
+offset (sigma 10.6 mV) a part needs a later edge (notes/curves.md).
 
 ![sae_tst shmoo](shmoo.png)
 
@@ -215,7 +217,7 @@ bridges): the full March C- passes at tt and the 2N mode at ss, ff, sf and fs (r
   signoff/pending.
 - **The check's run time**: the whole check misses the specification's 30-minute aim and
   the plan's CPU budget (README, runs table); listed in signoff/pending (bench_time).
-- Not run: access at tt 1.08 V (the run stopped numerically), the shmoo at ss and ff.
+- Not run: access at tt 1.08 V (the run stopped numerically).
 
 ## Runs
 

@@ -4,14 +4,19 @@ Four PNGs in doc/, all drawn by `doc/curves.py` from the run folders below (unde
 build/curves/, not committed). Each run is `signoff sim signoff/inval.toml BENCH ...
 --out build/curves/FOLDER` on one thread a run, at most two side by side, on the
 schematic leaf cells with the drawn core's extracted netlist in the split, macro and
-shmoo benches. All runs are from 25 Dec 2026, on the sources as they stood then; the
-shmoo deck has since changed in its comments only (bench/gen_shmoo.py's header lines).
+shmoo benches. The runs are from 25 Dec 2026, on the sources as they stood then, but
+shmoo_ss and shmoo_ff, from 26 Dec on the same circuits; the shmoo deck has changed in
+its comments only (bench/gen_shmoo.py's header lines) since shmoo_tt. doc/shmoo.png was
+drawn again on 26 Dec with the three corners, and doc/curves.py now writes its PNGs with
+at most 128 colours (the other PNGs were drawn before that and are not redrawn).
 The `layout` step of `make shmoo` and `make curves` was not rerun: the runs read the
 drawn core already in build/layout/.
 
 | figure | run (folder) | command | runs | CPU time |
 |---|---|---|---|---|
 | doc/shmoo.png | shmoo_tt | `shmoo --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 1` | 3 decks x 8 transients | 927 s (38.6 s a transient) |
+| | shmoo_ss | `shmoo --corner ss --samples 0 --at vdd=1.08,1.2,1.32 -j 2` (26 Dec) | 3 decks x 8 transients | 860 s |
+| | shmoo_ff | `shmoo --corner ff --samples 0 --at vdd=1.08,1.2,1.32 -j 2` (26 Dec) | 3 decks x 8 transients | 963 s |
 | doc/butterfly_fs.png | snm_fs_mean | `snm --corner fs --at vdd=1.08 --samples 0 -j 2` | 1 | 1.3 s |
 | | snm_fs | `snm --corner fs --at vdd=1.08 --samples 30 -j 2` | 30 | 11 s |
 | doc/split_corners.png | split | `split --corner tt,ss,ff,sf,fs --samples 0 -j 2` | 5 | 160 s (94 s wall) |
@@ -77,12 +82,25 @@ pytest: tests/test_shmoo.py on tests/cases/shmoo_*/ (known answer, a hole with t
 reads' splits swapped, a read that never passes, a lost write, a garbled and a truncated
 run, a missing run, an edge off its grid): 11 passed.
 
-Not run: the shmoo at ss (1.08 V) and ff (1.32 V). It is two more decks of 8 transients
-(about 11 CPU-minutes), over this work's budget of about 60, and the grid, set around
-tt's boundary, has no delay between 600 and 2000 ps where ss's boundary may lie (tt
-1.08 V is already at 547 ps): a grid to 800 ps in 50 ps steps (11 transients) would be
-needed first. `doc/curves.py shmoo` draws a shmoo_ssff run if one is made
-(`shmoo --corner ss,ff --samples 0 --out build/curves/shmoo_ssff`).
+At ss and ff (runs shmoo_ss and shmoo_ff, 26 Dec 2026, the same deck and grid, each at
+1.08, 1.2 and 1.32 V; `doc/curves.py shmoo` draws them with tt's):
+
+| corner, supply | earliest passing edge | latest failing edge | sae by the replica (natural) | split at the earliest edge |
+|---|---|---|---|---|
+| ss 1.08 V | 1941 ps | 541 ps | 1605 ps | 134.2 mV |
+| ss 1.20 V | 545 ps | 445 ps | 1244 ps | 65.8 mV |
+| ss 1.32 V | 401 ps | 351 ps | 1017 ps | 25.7 mV |
+| ff 1.08 V | 455 ps | 404 ps | 982 ps | 60.6 mV |
+| ff 1.20 V | 314 ps | 265 ps | 778 ps | 1.8 mV |
+| ff 1.32 V | 266 ps | 170 ps | 645 ps | 17.2 mV |
+
+No holes at either corner. At ss, 1.08 V no edge of the grid before the replica's own
+sense enable passes: the grid has no delay between 541 and 1941 ps, set around tt's
+boundary, so that boundary lies somewhere in those 1.4 ns and is not resolved here; the
+1941 ps read passes on the replica's sense enable. As at tt, the earliest passing edges
+pass on small splits of the mean models (1.8 mV at ff, 1.2 V): a part with the
+amplifier's offset needs a later edge. Run times: ss 566 s wall, 860 s CPU; ff 643 s
+wall, 963 s CPU (-j 2 each, beside other runs).
 
 ## 2. Read butterfly at fs, 1.08 V (doc/butterfly_fs.png)
 
@@ -135,8 +153,10 @@ split` drew the PNG again with it): tt 105.0, ss 98.8, ff 103.6, sf 94.0, fs 100
 ## Seen in the runs (other files)
 
 - Every read-path run (split, shmoo) and macro run logs "Warning: redefinition of
-  .subckt wl_driver, ignored" (spice/row_dec.sp includes wl_driver.sp, which signoff
-  also supplies as a cell).
+  .subckt wl_driver, ignored": signoff's cells.spice of the run carries wl_driver twice,
+  once ahead of ctrl (whose rwl driver is a wl_driver instance) and once as its own
+  cell, the same 13 lines both times (compared in run V's macro run at tt and in a
+  split run at tt); ngspice keeps the first.
 - The shmoo runs at 1.2 and 1.32 V log "singular matrix: check node
   n.xdl1.xmiqp..." (a dout latch on the read path's load columns) before each
   operating point; ngspice's gmin stepping then completes, and the split runs do not

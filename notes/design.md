@@ -122,18 +122,36 @@ The bench's own figures at these settings (split_max_pct_vdd 10.8-13.3 %, floor
 82.7-85.1 % of VDD) are the split bench's run on the same tree.
 
 ## Read energy: what the netlist's capacitances give, and what was measured
-Each line that swings in a read, C x swing x VDD at tt (1.2 V), from the netlist's gate
-widths at about 1.5 fF/um and the wire estimates beside the drivers:
+Each line that swings in a read, C x swing x VDD at tt (1.2 V). The blocks' loads on
+ctrl's lines are the ctrl bench's (bench/ctrl.sp's header: charge over a 0-to-vdd swing
+into the real blocks at tt, from a one-off deck); ctrl's own gates are from the
+netlist's widths at about 1.5 fF/um, the wires from the estimates beside the drivers:
 
 | share | lines | C (fF) | swing | fJ |
 |---|---|---|---|---|
 | bitlines and rbl | 16 x 33 fF at 0.15 VDD; rbl ~42 fF, full swing | 528 + 42 | 0.15 / 1.0 | 114 + 60 |
 | sense latch nodes | 16 x C_q 5.6 fF, restored from the bitlines | 90 | 1.0 | 129 |
-| sae and iso | sae ~50 fF, iso ~40 fF, their drivers' gates ~25 fF | 115 | 1.0 | 166 |
-| ctrl's other lines | nf ~40, wl_en ~30, pre_n ~37, rwl ~25, lead chain ~20, dummy path ~15 | 167 | 1.0 | 240 |
-| decoder and word line | two predecoded lines 2 x 16 fF, one word line 25 fF | 57 | 1.0 | 82 |
+| sae | 16 amplifier tails and dout latches' sae-powered input inverters 109.8 fF, wire 8.3 | 118 | 1.0 | 170 |
+| iso | 16 isolation pairs 22.0 fF, wire 8.3 | 30 | 1.0 | 44 |
+| sae and iso drivers' gates | sxb's load | ~25 | 1.0 | 36 |
+| pre_n | 17 precharge blocks 35.7 fF, wire 8.3 | 44 | 1.0 | 63 |
+| nf and wl_en | 16 rows x (1.44 + 1.02 fF), ctrl's own inputs on them ~10 fF, wires 2 x 6.4 | 62 | 1.0 | 89 |
+| rwl and the word line | rwl 17.1 fF and 3.3 of wire; the word line 16.5 fF | 37 | 1.0 | 53 |
+| lead chain and dummy path | ctrl's gates | ~35 | 1.0 | 50 |
+| predecoded lines | two lines, ~16 fF each | 32 | 1.0 | 46 |
 | dout | 8 of 16 bits rise into ~14 fF | 112 | 1.0 | 161 |
-| total | | | | 952 |
+| total | | | | 1015 |
+
+An earlier form of this table put sae at ~50 fF (the amplifiers' tails alone) and
+came to 0.95 pJ; the dout latches' input inverters, powered from sae, more than double
+that line's charge. So the lines that must swing already draw about the limit (1.0 pJ)
+at the present blocks' capacitances, before the clock and captures (0.07 pJ measured)
+and before any gate's internal nodes and short-circuit current. Meeting the limit needs
+the swinging capacitance itself cut by a third or more: chiefly sae's 118 fF, which
+the sense amplifier's tail and the dout latch's input stage set, and ctrl's lines,
+that is a redesign of sense_amp, dout_latch and ctrl together, each then verified again
+against offset, access and the split. Three recorded attempts (notes/failures.md)
+trimmed drivers and the dout latch within the present blocks.
 
 Measured (macro bench, tt, the shares each leaf kind draws from its own supply branch,
 with the extracted core): 1.58 pJ a read: ctrl 0.72, precharge 0.26 (15 columns'
@@ -142,5 +160,7 @@ inval_core 0.12 (the replica column, rbl, the detector and column 0's periphery)
 sense_amp 0.08, predecoders 0.05, captures 0.04 (a, en, we) and 0.02 (din), word-line
 drivers 0.02, clock gate 0.01. The difference from the sum above is short-circuit
 current in the wide drivers and the internal nodes of the latches
-and gates, which the sum leaves out. ctrl misses its share (0.18 in the plan) most; the
-dout latch's internal nodes cost about 13 fJ a changing bit beyond its output load.
+and gates, which the sum leaves out. ctrl's 0.72 carries the charge of sae (the dout
+latches' input inverters included), iso, pre_n, nf, wl_en and, through its header vwl,
+the word line and rwl: about 0.50 pJ of the sum above; the dout latch's internal nodes
+cost about 13 fJ a changing bit beyond its output load.

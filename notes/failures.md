@@ -209,8 +209,11 @@ corners (offset sigma 10.6-10.8 mV, dout_ps 265-645 ps).
 3. Lead chain scaled to 0.3 with its loads, nf's gate 7 um: 1.61 pJ (ctrl 0.63,
    dout_latch 0.38, precharge 0.35, sense_amp 0.08, the rest 0.18).
 Analysis: the lines that must swing in a read (notes/design.md) already sum to about
-0.95 pJ at the netlist's capacitances; short-circuit current and internal nodes add the
-rest. Open: listed in signoff/pending with the figure.
+1.0 pJ at the present blocks' capacitances (first put at 0.95 pJ with sae at 50 fF; the
+ctrl bench's load on sae is 109.8 fF, the dout latches' sae-powered input inverters
+with the amplifiers' tails); short-circuit current and internal nodes add the rest. The
+limit needs sense_amp, dout_latch and ctrl redesigned together, a fourth attempt not made
+here. Open: listed in signoff/pending with the figure.
 Run: signoff sim signoff/inval.toml macro --corner tt --samples 0
 
 ## standby bench: 3.83 nA a bit at ff, 1.32 V, 85 C with the revised read path (limit 2)
@@ -415,13 +418,28 @@ Run: signoff sim signoff/inval.toml macro --corner tt --samples 0 --at vdd=1.08 
 committed deck, and copies with `tran 200p 333.0n 0 100p` or `.option gmin=1e-10`)
 
 ## The check's run time: the march adds about two CPU-hours (bench_time, R11, R18, R24)
-Cause: the full March C- is 163 cycles of the whole transistor macro and ran 63 minutes on
-one thread (a development run beside others: about 33,500 time points, some 200 a cycle
-against the macro bench's 100, as the controller's inputs change at every falling edge
-with the precharge, and din carries the word expected in reads); the 2N mode 14 minutes a
-corner. With the model (about a minute a corner) and the flow (about 90 s), the check's
-runs come to about 385 CPU-minutes against the plan's 291, and the march, which signoff
-starts in the locked rows' order (after the first wave of macro runs), sets the wall time.
+Cause: the full March C- is 163 cycles of the whole transistor macro and ran 54 minutes on
+one thread (run V: 33,629 time points, some 200 a cycle against the macro bench's 120);
+the 2N mode 12 minutes a corner. With the model (about a minute a corner) and the flow
+(about 90 s), the check's runs came to about 333 CPU-minutes against the plan's 291, and
+the march, which signoff starts in the locked rows' order (after the first wave of macro
+runs), set the wall time. The march decks' extra time points were first put down to the
+controller's inputs changing with the precharge at every falling edge; copies of the
+march deck at tt, cut to 170-200 ns, showed otherwise:
+- the bridges' delays at 100 ps, the dac ramps at 200 ps, dout off the input bridge: each
+  within 1 % of the deck's 3,744 accepted and 1,123 rejected points over 200 ns;
+- the controller's outputs as PWL sources (no XSPICE device): 1,832 points over 170 ns
+  (the deck: 3,090); with only the input bridge and d_cosim beside the PWL, or only the
+  input bridge, or the clock off the bridge: 3,028-3,118, as the deck;
+- ngspice's log: "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers the
+  transient's truncation-error tolerance from 7 to 1 in any deck that holds an XSPICE A
+  device, whatever the deck's options; the control variable xtrtol sets it instead.
+Fix (taken): `set xtrtol=7` in both march decks, the tolerance the macro bench and every
+other bench run with. Over the first 200 ns at tt: 2,161 accepted and 375 rejected
+points, 226 s against 380 s of analysis; dout's crossings 14-17 ps and the buffered
+controller outputs' 5-16 ps from the deck's at trtol 1, in a 10 ns cycle. march_words at
+ss 385 s and at ff 401 s (pass 1 both), against 719 s a corner in run V; the full march
+at tt: see the README's runs table. The deck's gmin and 200 ps cap are unchanged.
 Tried, each measured on one deck (none taken unless said):
 - the march_words deck at tt cut to 60 ns (6 cycles), against its settings (gear, 200 ps cap:
   178 s, 1,085 points, 288 rejected, 44 s of it the operating point): method=trap 152 s,
@@ -435,6 +453,9 @@ Tried, each measured on one deck (none taken unless said):
 - taken: the march benches' dout into the controller's own input buffer (an sg13g2_buf_1,
   as the routed controller has) in place of a flip-flop D input: about 350 fewer devices,
   and the next stage that the controller really is.
-Left: listed in signoff/pending (bench_time) with the figures of the whole run.
+Left: the check's 30-minute aim, listed in signoff/pending (bench_time) with the figures
+of the whole run.
 Run: signoff sim signoff/inval.toml march_words --corner tt (copies of the deck cut to
-60 ns), signoff sim signoff/inval.toml split --corner tt --samples 0 (copies), rusage all
+60 ns), signoff sim signoff/inval.toml split --corner tt --samples 0 (copies), rusage all;
+copies of run V's march deck at tt cut to 170-200 ns (ngspice -b, rusage all);
+signoff sim signoff/inval.toml march_words --corner ss, --corner ff; march --corner tt
