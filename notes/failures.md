@@ -440,6 +440,21 @@ points, 226 s against 380 s of analysis; dout's crossings 14-17 ps and the buffe
 controller outputs' 5-16 ps from the deck's at trtol 1, in a 10 ns cycle. march_words at
 ss 385 s and at ff 401 s (pass 1 both), against 719 s a corner in run V; the full march
 at tt: see the README's runs table. The deck's gmin and 200 ps cap are unchanged.
+Then, in .ci/run on the commit with xtrtol (run of 26 Dec, 44.5 minutes): march_words at
+fs logged "XSPICE time is behind vtime" at each of 31 falling edges and twice "Error: time
+reversal ... in Icarus Shim VPI!"; signoff took the run as giving no value (pass was 1).
+Cause: d_cosim's output delay was 10 ps. An output the controller makes at a clock event
+inside an analog step already taken is "in the past" by up to a step (200 ps): d_cosim then
+cuts that step back to 3.3 ps after the output, and where ngspice's redo of the step
+fell short of that time, Icarus, which cannot go back, stopped with the error. With
+trtol 1 the steps near the falling edge were short and no run showed it; at fs with
+trtol 7 they were not.
+Fix: d_cosim's delay 250 ps (bench/gen_decks.py, COSIM_DELAY), more than the 200 ps step
+cap, so that an output is never more than a step in the past and d_cosim never cuts a
+step; and less than the routed controller's fastest path from its clock to a pin (fast
+Liberty: its outputs at the output buffers' inputs 0.31-0.39 ns after the falling clock
+edge; OpenSTA on flow/'s 6_final.odb and .spef). The bridges keep 10 ps. Rerun: march_words
+at ss, ff, sf, fs and march at tt, no warning and pass 1 (README, runs).
 Tried, each measured on one deck (none taken unless said):
 - the march_words deck at tt cut to 60 ns (6 cycles), against its settings (gear, 200 ps cap:
   178 s, 1,085 points, 288 rejected, 44 s of it the operating point): method=trap 152 s,
