@@ -63,6 +63,9 @@ Runs:
   build/signoff/inval/ (report.json, spec/table.md, spec/values.csv). The circuits (spice/,
   the drawn core) are those of the previous runs; the rows they share gave the same
   figures.
+- **Y**: the same, on commit 1ed1439 (the march decks at ngspice's default trtol,
+  d_cosim's output delay 250 ps, noopiter in the generated decks; no circuit changed):
+  every value of V again (628 compared), and the runs table below.
 - **K**, **S**, **M**: `make curves`, `make shmoo`, `make model-curves`, outside CI, on the
   same circuits (notes/curves.md, notes/model.md).
 - **C**: `signoff sim signoff/inval.toml ctrl --corner tt,ss,ff,sf,fs`, the ctrl
@@ -86,8 +89,8 @@ Specification rows (signoff/inval.limits.toml, locked):
 | standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | - | standby | schematic + core | V | met |
 | read_energy at tt, 1.2 V, 27 C | <= 1.0 pJ | 1.58 pJ | - | macro | schematic + core | V | **missed**; listed |
 | sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | 1 | sae_pin | schematic + core | V | met |
-| march_c_minus: the self-test's full March C- on the transistor macro (d_cosim), pass pin | >= 1 | 1 (tt) | - | march | RTL + schematic + core | V | met |
-| march_every_word: the self-test's 2N mode on the transistor macro, pass pin | >= 1 | 1 (ss, ff, sf, fs) | 1 | march_words | RTL + schematic + core | V | met |
+| march_c_minus: the self-test's full March C- on the transistor macro (d_cosim), pass pin | >= 1 | 1 (tt) | - | march | RTL + schematic + core | Y | met |
+| march_every_word: the self-test's 2N mode on the transistor macro, pass pin | >= 1 | 1 (ss, ff, sf, fs) | 1 | march_words | RTL + schematic + core | Y | met |
 | model_split_agreement: model split at sense enable against the transistors | <= 15 % | 3.05 % (ff) | 0.48 (ss) to 3.05 (ff) | model | model, schematic + core | V | met |
 | model_read_failure (stretch): failure rate a bit at ss, 1.08 V | <= 1e-6 | 4.55e-23 | - | model | model | V | met |
 | bist_bench: failed checks of the self-test's Icarus bench | 0 | 0 | - | bist_rtl | RTL | V | met |
@@ -208,24 +211,24 @@ macro, split and sae_pin benches):
 | R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 94.0 mV (sf, sample 1) over 100 samples |
 | R5 split about a tenth of VDD | split bench on the mean models, own rows split_ceiling (<= 15 %) and bitline_floor (>= 75 %) | met: the larger read's split 10.8-13.3 % of VDD, the read bitline's floor 82.7-85.1 % (mean models) |
 | R6 model's replica delay over the swing VDD - V_trip | model bench at every corner (row model_split_agreement): C_rbl (VDD - V_trip)/(k I_rep), V_trip from the drawn detector's DC sweep, I_rep averaged over the swing | met: split_error_pct 0.48-3.05 % (V); the planted k = 4 fault moves the model's split by +40.6 % and the transistors' by +39.4 % (notes/model.md) |
-| R7 self-test launches on the falling edge; short bridge delays | bist_flow hold slack with the macro's output delays (0.3 ns setup, 0.2 ns hold); the RTL bench's check that outputs change only with clk low; march at tt through d_cosim with 10 ps bridges | met: hold 0.143 ns (fast), setup 0.483 ns (slow) (V); march_c_minus passes (V) |
+| R7 self-test launches on the falling edge; short bridge delays | bist_flow hold slack with the macro's output delays (0.3 ns setup, 0.2 ns hold); the RTL bench's check that outputs change only with clk low; march at tt through d_cosim with 10 ps bridges, the controller's outputs 250 ps after its clock edge, short of the routed controller's fastest clock-to-output path (0.31 ns to its output buffer at fast Liberty; notes/failures.md) | met: hold 0.143 ns (fast), setup 0.483 ns (slow) (V); march_c_minus passes (Y) |
 | R8 sae_tst only in reads with clk high; precharge reset-dominant | macro bench with sae_tst high through every write; sae_pin bench: a write right after an early read with sae_tst still high; ctrl bench cycles 3-4 | writes land at every corner (write_read_every_corner 0); sae_pin figures at every corner; ctrl function_errors 0 (C) |
 | R9 early sense must fail a read, judged robustly | sae_pin bench at every corner (row sense_enable_pin_early) | met: 1 wrong bit at every corner; the reads with sae_tst low right |
 | R10 read energy: lean captures, din captured on writes only | macro bench read_energy; clk_gate and din_latch (gclk only in writes: ctrl bench) | **missed**: 1.58 pJ against 1.0; listed after three recorded attempts |
-| R11 simulation budgets | runs table below | **missed**: macro, march, march_words and split over their budgets, the whole run about 333 CPU-minutes against about 291 (V); listed (bench_time) |
+| R11 simulation budgets | runs table below | **missed** by about 2 %: the whole run about 297 CPU-minutes against about 291 (Y; V: 333); the march and march_words within theirs, macro and split over theirs; listed (bench_time) |
 | R12 standby: macro's vdd alone, lean latches | standby bench at ff, 1.32 V, 85 C | met: 1.68 nA a bit |
 | R13 wl_en through a dummy latch-and-predecoder path | macro bench (consecutive rows with differing data, r2); ctrl bench wl_en_margin_ps | 0 errors, r2 0; wl_en 98 (ff) to 264 ps (ss) after the last predecoded line (C) |
 | R14 the replica must stop the bitline at about a tenth of VDD | split bench, split_ceiling, bitline_split; the split budget in notes/design.md | met: split 10.8-13.3 % of VDD on the mean models, least 94.0 mV with mismatch; the budget at each corner in notes/design.md |
 | R15 word line and rwl end within two gates of fired | split bench bitline_floor; ctrl bench done_to_wl_end_ps | met: floor 82.7-85.1 % of VDD; done to the word line's end 97 (ff) to 228 ps (ss) (C) |
 | R16 iso no later than sae; droop of the high side <= 0.03 VDD | ctrl bench (order check: iso not after sae; done_to_iso_ps, done_to_sae_ps); split bench droop_pct_vdd | iso 127-300 ps and sae 201-476 ps after done (C); droop -1.3 to -1.0 % of VDD (the high side stays above VDD) |
 | R17 standby budget: array-source footer, headers, long-L off devices | standby bench with its shares; own rows cell_standby_leakage, array_source_drop | met: 1.68 nA a bit (bitcell 115 nA, ctrl 77, dout_latch 43, precharge 39, in_latch 39, inval_core 35, din_latch 30, predecoders 20, word-line drivers 13, the rest 19); a cell with its bitlines 0.453 nA; source drop in a read 17.6 mV |
-| R18 the check's run time; crossings as make targets | runs table; CI wall time; `make crossings` (run X) | the check's wall time and CPU-minutes in the runs table; missed (30-minute aim), listed (bench_time); `make crossings`: every row met at the six crossings (run X) |
-| R19 the controller's write and read of every word at the other corners | march_words bench: the self-test's 2N mode on the transistor macro at ss, ff, sf, fs (row march_every_word) | met: pass at all four corners (V) |
+| R18 the check's run time; crossings as make targets | runs table; CI wall time; `make crossings` (run X) | the check's wall time and CPU-minutes in the runs table; missed (30-minute aim: 44.5 minutes in Y), listed (bench_time); `make crossings`: every row met at the six crossings (run X) |
+| R19 the controller's write and read of every word at the other corners | march_words bench: the self-test's 2N mode on the transistor macro at ss, ff, sf, fs (row march_every_word) | met: pass at all four corners (Y) |
 | R20 what is sensed is q - qb when iso closes: lag <= 0.02 VDD | split bench latch_split0_mv, latch_split1_mv, lag_pct_vdd | met: the latch holds 115-128 mV at iso's rise (a 0 and a 1), lag 1.2-1.8 % of VDD (mean models) |
 | R21 replica term >= 0.11 VDD at the worse skew, mean 0.12-0.14 VDD at 1.08 V | split budget (notes/design.md, a one-off copy of the split bench with more nodes saved); bitline_split; split_ceiling | replica term 12.6-13.6 % at sf, 10.6-11.1 % at ff; split 11.8-13.3 % at the 1.08 V corners (means 12.3-13.1 %); the rest -0.3 to -0.9 % |
 | R22 energy shares from the netlist's capacitances | macro bench prints each leaf kind's share; notes/design.md | shares printed by the macro bench at tt: ctrl 0.72, precharge 0.26, dout_latch 0.26, inval_core 0.12, sense_amp 0.08, the rest 0.14 pJ; the lines that must swing about 1.0 pJ at the present blocks' capacitances (notes/design.md); read_energy missed, listed |
 | R23 standby from the settled source level; retention as DC hold SNM; wake-up from it | benches start from the settled vssa (cell_ic); own row hold_snm_standby (30 samples, every corner); leak_wake bench | hold_snm_standby met (292.3 mV, sf, sample 21); the split bench starts from the settled level (its operating point) and reads after an idle cycle; the macro bench's operating point holds vssa at 0.25 V; bench/leak_wake.sp (wake-up against the earliest word line) is not run by the sign-off, as no row uses it |
-| R24 runs x budget from measured speeds | runs table below (the plan's budget a run and CPU-minutes beside the measured ones) | **missed**: about 333 CPU-minutes, 65 minutes of wall time (V); listed (bench_time) |
+| R24 runs x budget from measured speeds | runs table below (the plan's budget a run and CPU-minutes beside the measured ones) | **missed** by about 2 %: about 297 CPU-minutes (295.7 of user time for all of `.ci/run`), 44.5 minutes of wall time (Y); listed (bench_time) |
 | C1 a systematic offset passes every row | drawn core: row drawn_sense_offset; planted fault sa_pair_asymmetric.patch; replica_kick, precharge_kick; the model takes the drawn amplifier's mean offset, signed against each data value | met: -0.05 mV at every corner (within the bisection's step); the planted fault sa_pair_asymmetric.patch is caught; kicks -0.06 and 0.10 mV; the model's mu_os -0.03 to -0.08 mV (notes/model.md) |
 | C2 the core checked only as leaf cells | inval_core through DRC, LVS and extraction (signoff/core.toml); its extracted netlist in the macro, split and sae_pin benches | DRC, LVS and extraction pass for the 7 drawn cells and the assembled core; `signoff run signoff/core.toml` ends SIGNOFF PASS |
 | C3 a write after a read with sae_tst high can be lost | sae_pin bench (write after an early read with sae_tst high); macro bench; ctrl bench cycles 3-4 | sae_pin figures at every corner (the write landed); ctrl function_errors 0 (C) |
@@ -233,35 +236,45 @@ macro, split and sae_pin benches):
 
 ## Runs
 
-Run V is `.ci/run` on a clean clone of commit adfe169 with an empty HOME, 8 cores, nothing
+Run Y is `.ci/run` on a clean clone of commit 1ed1439 with an empty HOME, 8 cores, nothing
 else running: pytest, the drawn core, the self-test compiled for d_cosim, then `signoff run
 signoff/core.toml` and `signoff run signoff/inval.toml`, 8 runs at a time. A run's time
 below is from its deck's writing to its last file (so with up to 8 runs sharing the
-cores); the budgets are the plan's (R11, R24), for one thread.
+cores); the budgets are the plan's (R11, R24), for one thread. Every one of the 628
+values in Y's spec/values.csv equals run V's as printed (compared), the march rows' 1s
+included, which Y ran on changed decks (xtrtol, d_cosim's delay: notes/failures.md).
 
-| bench | runs in V | a run (median / max) | CPU-minutes | plan: a run / CPU-minutes | status |
+| bench | runs in Y | a run (median / max) | CPU-minutes | plan: a run / CPU-minutes | status |
 |---|---|---|---|---|---|
-| macro (an idle cycle and 32 cycles of 10 ns, the whole macro, 200 ps step cap) | 15 | 519 s / 658 s | 132.2 | 8 min / 120 | **missed**; listed (bench_time) |
-| march (the full March C-: 163 cycles of the whole macro, the self-test in Icarus) | 1 | 3231 s | 53.9 | 40 min / 40 | **missed**; listed (bench_time) |
-| march_words (the 2N mode, 35 cycles, at ss, ff, sf, fs) | 4 | 719 s / 741 s | 47.7 | 8 min / 32 | **missed**; listed (bench_time) |
-| split (short read path, 3 cycles of 5 ns, 20 ps step cap) | 105 | 35.1 s / 40.2 s | 61.2 | 15 s / 26 | **missed**; listed (bench_time) |
-| sa_offset, snm, write, hold (one amplifier or cell) | 600 | 0.4-1.9 s (medians) | 9.2 | 4, 2, 2 s / 20 | met |
-| sae_pin, standby | 6 | 82 s, 71 s | 8.0 | 1-2 min / 8 | met |
-| capture (input captures, 22 bisection runs) | 5 | 85 s / 87 s | 7.1 | - | |
-| model (the block runs and the split circuit, a corner; ss twice: its own row at 1.08 V) | 6 | 66 s / 84 s | 6.9 | 3 min / 15 | met |
-| bist_flow (OpenROAD, 2 cores), bist_rtl (Icarus) | 2 | 82 s, 0.4 s | 1.4 | - / 15 with DRC, LVS, extraction | met |
+| macro (an idle cycle and 32 cycles of 10 ns, the whole macro, 200 ps step cap) | 15 | 540 s / 695 s | 138.4 | 8 min / 120 | over its line |
+| march (the full March C-: 163 cycles of the whole macro, the self-test in Icarus) | 1 | 1962 s | 32.7 | 40 min / 40 | within |
+| march_words (the 2N mode, 35 cycles, at ss, ff, sf, fs) | 4 | 438 s / 487 s | 29.8 | 8 min / 32 | within |
+| split (short read path, 3 cycles of 5 ns, 20 ps step cap) | 105 | 33.6 s / 39.9 s | 59.5 | 15 s / 26 | over its line |
+| sa_offset, snm, write, hold (one amplifier or cell) | 600 | 0.4-2.0 s (medians) | 9.4 | 4, 2, 2 s / 20 | within |
+| sae_pin, standby | 6 | 73 s, 69 s | 7.2 | 1-2 min / 8 | within |
+| capture (input captures, 22 bisection runs) | 5 | 79 s / 81 s | 6.6 | - | |
+| model (the block runs and the split circuit, a corner; ss twice: its own row at 1.08 V) | 6 | 61 s / 80 s | 6.4 | 3 min / 15 | within |
+| bist_flow (OpenROAD, 2 cores), bist_rtl (Icarus) | 2 | 78 s, 0.4 s | 1.3 | - / 15 with DRC, LVS, extraction | within |
 | leak_foot (DC); core_* (drawn blocks, extracted, signoff/core.toml) | 41 | 0.3 s; 0.2-4 s | 1.0 | | |
-| planted faults (read_snm at 5 corners x 30 samples; split_ceiling with the core redrawn; bist_bench; drawn_sense_offset) | - | 102 s and 6 s of wall time | about 5 | 15 | caught |
-| all runs | 785 | | about 333 | about 291 CPU-minutes (R24) | **missed**; listed (bench_time) |
+| planted faults (read_snm at 5 corners x 30 samples; split_ceiling with the core redrawn; bist_bench; drawn_sense_offset) | - | 113 s and 6 s of wall time | about 5 | 15 | caught |
+| all runs | 785 | | about 297 | about 291 CPU-minutes (R24) | **missed** by about 2 %; listed (bench_time) |
 
-CI wall time: `.ci/run` took 3892 s (65 min) on 8 cores, of which the inval sign-off 3757 s
-of spec runs and 102 s of faults; it ended `SIGNOFF PASS` for signoff/core.toml and
-`SIGNOFF OPEN` for signoff/inval.toml, the one failure (read_energy) on the list in
-signoff/pending. The full march sets the wall time: signoff started it 9 minutes in and it
-ran 54 minutes, the last 25 of them alone. The march runs about 200 time points a cycle
-(the macro bench about 100); the solver settings tried to shorten it and the split bench,
-with their figures, are in notes/failures.md ("The check's run time").
+The whole of `.ci/run` took 295.7 CPU-minutes (user time of its `time`, every tool and
+install step in it). Run V (commit adfe169) took about 333: the march decks then ran at
+ngspice's trtol of 1, which any XSPICE device sets (notes/failures.md, "The check's run
+time"); the march 54 and march_words 48 CPU-minutes there. The macro and split lines
+stay over theirs: the split's 20 ps step cap is needed (at tt a 10 ps cap gives 147.3 mV
+and a 5 ps cap 147.5 against the 20 ps cap's 144.5; a 50 ps cap 114.2, and trtol 1 to 3
+with a 50 ps cap 134.8-142.8), and a macro run is bound by PSP device evaluation; the
+macro's median run was 519-540 s over the last three CI runs, about 2 % of the total.
+
+CI wall time: `.ci/run` took 2668 s (44.5 min) on 8 cores, of which the inval sign-off
+2520 s of spec runs and 113 s of faults; it ended `SIGNOFF PASS` for signoff/core.toml
+and `SIGNOFF OPEN` for signoff/inval.toml, the one failure (read_energy) on the list in
+signoff/pending. The full march still sets the wall time: signoff started it 9 minutes in
+(the locked rows' order) and it ran 33 minutes, alone for its last few.
 
 Run C (the ctrl bench at five corners) and run X (`make crossings -j 4`: 973 s of runs,
-247 s of wall time) were made on the same circuits as V. The whole check misses the
-specification's 30-minute aim: `bench_time` in signoff/pending gives the figures.
+247 s of wall time) were made on the same circuits as V and Y. The whole check misses
+the specification's 30-minute aim and, by about 2 %, the plan's CPU budget: `bench_time`
+in signoff/pending gives the figures.

@@ -208,15 +208,21 @@ in March C- (notes/bist.md). Through the kit's OpenROAD flow: 245 cells, 31 flip
 about 3,600 um2 of cells; no routing violation, setup slack 0.483 ns (slow), hold
 0.143 ns (fast) with the macro's pins constrained at 0.3 ns setup and 0.2 ns hold and
 dout at 4.0 ns. On the transistor macro through ngspice's d_cosim (Icarus, 10 ps
-bridges): the full March C- passes at tt and the 2N mode at ss, ff, sf and fs (run V).
+bridges, the controller's outputs 250 ps after its clock edge, short of the routed
+controller's fastest path, 0.31 ns to its output buffer): the full March C- passes at
+tt and the 2N mode at ss, ff, sf and fs (run Y).
 
 ## What stays unmet
 
 - **Read energy**: 1.58 pJ a read at tt against the 1.0 pJ row, after three recorded
-  redesigns (notes/failures.md): ctrl's timing loop draws 0.72 pJ of it. Listed in
-  signoff/pending.
-- **The check's run time**: the whole check misses the specification's 30-minute aim and
-  the plan's CPU budget (README, runs table); listed in signoff/pending (bench_time).
+  redesigns (notes/failures.md): ctrl draws 0.72 pJ of it, the charge of sae, iso, pre_n
+  and the word line among it. The lines that must swing already sum to about 1.0 pJ at
+  the present blocks' capacitances (sae alone 118 fF: the amplifiers' tails and the dout
+  latches' input inverters), so the limit needs the sense amplifier, dout latch and ctrl
+  redesigned together (notes/design.md). Listed in signoff/pending.
+- **The check's run time**: the whole check misses the specification's 30-minute aim
+  (44.5 minutes, run Y) and the plan's CPU budget by about 2 % (about 297 CPU-minutes
+  against 291; README, runs table); listed in signoff/pending (bench_time).
 - Not run: access at tt 1.08 V (the run stopped numerically).
 
 ## Runs
@@ -224,7 +230,10 @@ bridges): the full March C- passes at tt and the 2N mode at ss, ff, sf and fs (r
 - **V**: `.ci/run` (pytest, the drawn core, `signoff run signoff/core.toml`, `signoff run
   signoff/inval.toml`) on a clean clone of commit adfe169 with an empty HOME, 8 cores:
   3892 s, `SIGNOFF PASS` for the drawn core's configuration and `SIGNOFF OPEN` for the
-  macro's (read energy, listed); run times in the README.
+  macro's (read energy, listed).
+- **Y**: the same on commit 1ed1439 (the march decks' solver settings and d_cosim's delay
+  changed, no circuit): 2668 s, the same verdicts and every value of V again (628
+  compared); the march rows' figures and the run times in the README are Y's.
 - **K**: `make curves` (doc/curves.py: butterfly, access, split), **S**: `make shmoo`,
   **M**: `make model-curves`, each outside CI; their commands, run times and every point
   in notes/curves.md and notes/model.md.

@@ -438,8 +438,10 @@ Fix (taken): `set xtrtol=7` in both march decks, the tolerance the macro bench a
 other bench run with. Over the first 200 ns at tt: 2,161 accepted and 375 rejected
 points, 226 s against 380 s of analysis; dout's crossings 14-17 ps and the buffered
 controller outputs' 5-16 ps from the deck's at trtol 1, in a 10 ns cycle. march_words at
-ss 385 s and at ff 401 s (pass 1 both), against 719 s a corner in run V; the full march
-at tt: see the README's runs table. The deck's gmin and 200 ps cap are unchanged.
+ss 385 s and at ff 401 s (pass 1 both), against 719 s a corner in run V. In run Y (.ci/run
+on 1ed1439): the full march 1962 s, march_words 438 s a run, the whole check about 297
+CPU-minutes (V: 333) and 44.5 minutes of wall time. The deck's gmin and 200 ps cap are
+unchanged.
 Then, in .ci/run on the commit with xtrtol (run of 26 Dec, 44.5 minutes): march_words at
 fs logged "XSPICE time is behind vtime" at each of 31 falling edges and twice "Error: time
 reversal ... in Icarus Shim VPI!"; signoff took the run as giving no value (pass was 1).
@@ -468,8 +470,17 @@ Tried, each measured on one deck (none taken unless said):
 - taken: the march benches' dout into the controller's own input buffer (an sg13g2_buf_1,
   as the routed controller has) in place of a flip-flop D input: about 350 fewer devices,
   and the next stage that the controller really is.
-Left: the check's 30-minute aim, listed in signoff/pending (bench_time) with the figures
-of the whole run.
+- taken: `option noopiter` in the generated decks (macro, split, sae_pin, the marches):
+  every such run of V failed its direct operating-point solve before gmin stepping, so
+  the solution is the same (the macro at tt: every node; run Y: every value of V); 7 s
+  of a macro run's 40 s operating point and 3 s of a split run's, measured alone; in
+  run Y's times (8 runs sharing the cores) the gain is within the runs' spread.
+- the split's step cap, again (tt, mean models, split_mv): a 10 ps cap 147.3 mV and a 5 ps
+  cap 147.5 against the 20 ps cap's 144.5 (2 % low); trtol 3, 2 or 1 with a 50 ps cap
+  134.8, 137.1 and 142.8 mV, a 30 ps cap 136.4: none both faster and as close as the
+  20 ps cap, which stays.
+Left: the check's 30-minute aim and, by about 2 %, the plan's CPU budget (the macro and
+split lines over theirs), listed in signoff/pending (bench_time) with the figures of run Y.
 Run: signoff sim signoff/inval.toml march_words --corner tt (copies of the deck cut to
 60 ns), signoff sim signoff/inval.toml split --corner tt --samples 0 (copies), rusage all;
 copies of run V's march deck at tt cut to 170-200 ns (ngspice -b, rusage all);
