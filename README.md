@@ -266,13 +266,16 @@ time"); the march 54 and march_words 48 CPU-minutes there. The macro and split l
 stay over theirs: the split's 20 ps step cap is needed (at tt a 10 ps cap gives 147.3 mV
 and a 5 ps cap 147.5 against the 20 ps cap's 144.5; a 50 ps cap 114.2, and trtol 1 to 3
 with a 50 ps cap 134.8-142.8), and a macro run is bound by PSP device evaluation; the
-macro's median run was 519-540 s over the last three CI runs, about 2 % of the total.
+macro's median run was 519-540 s over the last three CI runs: that spread, about 5
+CPU-minutes over its 15 runs, is as large as the budget's miss.
 
 CI wall time: `.ci/run` took 2668 s (44.5 min) on 8 cores, of which the inval sign-off
 2520 s of spec runs and 113 s of faults; it ended `SIGNOFF PASS` for signoff/core.toml
 and `SIGNOFF OPEN` for signoff/inval.toml, the one failure (read_energy) on the list in
 signoff/pending. The full march still sets the wall time: signoff started it 9 minutes in
-(the locked rows' order) and it ran 33 minutes, alone for its last few.
+(the locked rows' order) and it ran 33 minutes, alone for its last few. A second
+`.ci/run` on a clean clone of c2a36af (Y's circuits and decks, documents changed) took
+2661 s and 297.8 CPU-minutes of user time, with the same verdicts and the same 628 values.
 
 Run C (the ctrl bench at five corners) and run X (`make crossings -j 4`: 973 s of runs,
 247 s of wall time) were made on the same circuits as V and Y. The whole check misses

@@ -142,7 +142,7 @@ netlist's widths at about 1.5 fF/um, the wires from the estimates beside the dri
 | dout | 8 of 16 bits rise into ~14 fF | 112 | 1.0 | 161 |
 | total | | | | 1015 |
 
-An earlier form of this table put sae at ~50 fF (the amplifiers' tails alone) and
+An earlier form of this table put sae at ~50 fF (the gates on it and its wire) and
 came to 0.95 pJ; the dout latches' input inverters, powered from sae, more than double
 that line's charge. So the lines that must swing already draw about the limit (1.0 pJ)
 at the present blocks' capacitances, before the clock and captures (0.07 pJ measured)
