@@ -559,12 +559,18 @@ NOOPITER = ["* the operating point: straight to gmin stepping, where the direct 
             "option noopiter"]
 
 
-def control(t_end, saves, wr_file, max_step=None):
+# the macro-sized decks' step cap (macro, march, march_words)
+MACRO_STEP_CAP = "200p"
+
+
+def control(t_end, saves, wr_file, max_step=None, settings=(), after=()):
     """The .control block; max_step caps ngspice's time step (a regenerating latch on a
-    step of several hundred ps can stop a mismatch sample with 'timestep too small')."""
+    step of several hundred ps can stop a mismatch sample with 'timestep too small');
+    settings go before the run, after between the waveform's writing and the end."""
     tran = f"tran 200p {ns(t_end)}" + (f" 0 {max_step}" if max_step else "")
     return [".control",
             "set num_threads=1",
+            *settings,
             *NOOPITER,
             "set wr_singlescale",
             "set wr_vecnames",
@@ -573,6 +579,7 @@ def control(t_end, saves, wr_file, max_step=None):
             tran,
             "* one line: ngspice lowers the case of a continued line, and the posts read the names",
             f"wrdata {wr_file} {' '.join(saves)}",
+            *after,
             ".endc",
             ".end"]
 
@@ -625,7 +632,7 @@ def macro_deck(design, flat):
     # 0.2 %) ss sample 1 and sf sample 1 stopped with 'timestep too small' as a read's latches
     # resolved (284.9 and 314.4 ns); at 200 ps they run, and tt moves by under 0.1 %
     # (access 1.5107 against 1.5110 ns, read energy 1.5845 against 1.5833 pJ)
-    lines += control(seq.t_end, saves, "macro.txt", max_step="200p")
+    lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_STEP_CAP)
     return lines
 
 
@@ -837,6 +844,14 @@ BRIDGE_DELAY = "10p"  # the bridges: short, explicit (their 1 ns default hides r
 COSIM_DELAY = "250p"
 
 
+def spice_seconds(value):
+    """A SPICE time with a p or n suffix, in seconds."""
+    scale = {"p": 1e-12, "n": 1e-9}
+    if value[-1] not in scale:
+        raise GenError(f"time {value!r}: no p or n suffix")
+    return float(value[:-1]) * scale[value[-1]]
+
+
 def march_dut(design, flat):
     """What the two march decks share: the bridges, the controller's instances, the pins'
     drivers and loads and the macro's initial contents (bench/march_dut.sp)."""
@@ -877,6 +892,9 @@ def march_dut(design, flat):
 def march_deck(bench):
     """The self-test on the whole macro: inval_bist in Icarus (d_cosim) drives the macro's
     pins through kit buffers and reads its dout; the deck prints the pass pin."""
+    if spice_seconds(COSIM_DELAY) <= spice_seconds(MACRO_STEP_CAP):
+        raise GenError(f"d_cosim's delay {COSIM_DELAY} is not longer than the step cap "
+                       f"{MACRO_STEP_CAP}: an output could land in a step already taken")
     ops = MARCH_OPS[bench]
     n_cycles = 1 + ops + MARCH_SPARE
     t_end = P.T_FIRST + n_cycles * P.T
@@ -914,30 +932,21 @@ def march_deck(bench):
               f'.model bist d_cosim simulation="ivlng" sim_args=["$ROOT/{COSIM_VVP}"] delay={COSIM_DELAY}']
     saves = ["v(vdd)", "v(clk)", "v(en)", "v(we)", "v(bist_done)", "v(bist_pass)"] + \
             [f"v(a{i})" for i in range(4)] + [f"v(dout{i})" for i in range(BITS)]
-    lines += [".control",
-              "set num_threads=1",
-              "* ngspice lowers trtol from its default 7 to 1 in any deck with an XSPICE A device",
+    xtrtol = ["* ngspice lowers trtol from its default 7 to 1 in any deck with an XSPICE A device",
               "* (its log: \"Reducing trtol to 1\"); xtrtol keeps the macro bench's 7 for the analog",
               "* part. At tt over the first 200 ns: 2,161 time points against 3,744, dout's",
               "* crossings 14-17 ps apart (notes/failures.md, the check's run time)",
-              "set xtrtol=7",
-              *NOOPITER,
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              *save_lines(saves),
-              f"tran 200p {ns(t_end)} 0 200p",
-              f"wrdata {bench}.txt {' '.join(saves)}",
-              "* the pins a quarter period before the run ends, in standby after the last check",
-              f"meas tran vsup find v(vdd) at={ns(t_done)}",
-              f"meas tran vpass find v(bist_pass) at={ns(t_done)}",
-              f"meas tran vdone find v(bist_done) at={ns(t_done)}",
-              "let pass = vpass gt vsup / 2",
-              "let done = vdone gt vsup / 2",
-              'echo "pass = $&pass"',
-              'echo "done = $&done"',
-              ".endc",
-              ".end"]
+              "set xtrtol=7"]
+    verdict = ["* the pins a quarter period before the run ends, in standby after the last check",
+               f"meas tran vsup find v(vdd) at={ns(t_done)}",
+               f"meas tran vpass find v(bist_pass) at={ns(t_done)}",
+               f"meas tran vdone find v(bist_done) at={ns(t_done)}",
+               "let pass = vpass gt vsup / 2",
+               "let done = vdone gt vsup / 2",
+               'echo "pass = $&pass"',
+               'echo "done = $&done"']
+    lines += control(t_end, saves, f"{bench}.txt", max_step=MACRO_STEP_CAP, settings=xtrtol,
+                     after=verdict)
     return lines
 
 

@@ -104,10 +104,19 @@ def test_march_decks_take_the_shared_bridges_and_keep_their_cosim_model(deck):
     assert sum(1 for ln in lines if ln.startswith(".model bist d_cosim")) == 1
 
 
-def test_march_bridges_follow_the_cosim_wrapper(deck="march_dut.sp"):
+def test_march_deck_refuses_a_cosim_delay_within_the_step_cap(monkeypatch):
+    """d_cosim's output delay must exceed the step cap (notes/failures.md: a shorter one
+    made d_cosim cut steps back and stopped Icarus on a time reversal)."""
+    monkeypatch.setattr(G, "COSIM_DELAY", G.MACRO_STEP_CAP)
+    with pytest.raises(G.GenError, match="step cap"):
+        G.march_deck("march")
+
+
+def test_march_bridges_follow_the_cosim_wrapper():
     """Each node of the march decks' d_cosim instance sits on the bit of the wrapper's vector
     that carries that pin: d_cosim lists a vector most significant bit first, so a swapped or
     shifted bit (a dout on the wrong compare, an address bit reversed) fails here."""
+    deck = "march_dut.sp"
     ins, outs = bridge_nodes(deck, "Abist")
     for vector, nodes in (("i", ins), ("o", outs)):
         bits = cosim_bits(vector)
