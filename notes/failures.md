@@ -443,7 +443,7 @@ on 1ed1439): the full march 1962 s, march_words 438 s a run, the whole check abo
 CPU-minutes (V: 333) and 44.5 minutes of wall time. The deck's gmin and 200 ps cap are
 unchanged.
 Then, in .ci/run on the commit with xtrtol (run of 26 Dec, 44.5 minutes): march_words at
-fs logged "XSPICE time is behind vtime" at each of 31 falling edges and twice "Error: time
+fs logged "XSPICE time is behind vtime" 31 times, each at a falling edge, and twice "Error: time
 reversal ... in Icarus Shim VPI!"; signoff took the run as giving no value (pass was 1).
 Cause: d_cosim's output delay was 10 ps. An output the controller makes at a clock event
 inside an analog step already taken is "in the past" by up to a step (200 ps): d_cosim then
@@ -452,8 +452,8 @@ fell short of that time, Icarus, which cannot go back, stopped with the error. W
 trtol 1 the steps near the falling edge were short and no run showed it; at fs with
 trtol 7 they were not.
 Fix: d_cosim's delay 250 ps (bench/gen_decks.py, COSIM_DELAY), more than the 200 ps step
-cap, so that an output is never more than a step in the past and d_cosim never cuts a
-step; and less than the routed controller's fastest path from its clock to a pin (fast
+cap (MACRO_STEP_CAP; the generator refuses a delay that is not, tests/test_decks.py), so
+that an output is never more than a step in the past and d_cosim never cuts a step; and less than the routed controller's fastest path from its clock to a pin (fast
 Liberty: its outputs at the output buffers' inputs 0.31-0.39 ns after the falling clock
 edge; OpenSTA on flow/'s 6_final.odb and .spef). The bridges keep 10 ps. Rerun: march_words
 at ss, ff, sf, fs and march at tt, no warning and pass 1 (README, runs).
