@@ -1,6 +1,7 @@
 """Writes the macro-level decks and the two netlists that they include.
 
     bench/macro.sp       whole macro, 32 cycles at 10 ns (meas/pattern.py: macro)
+    bench/array_split.sp whole macro, every word read once at 5 ns (meas/pattern.py: array_split)
     bench/standby.sp     whole macro idle, current of the macro's vdd
     bench/split.sp       short read path: a 0 and a 1 read at 5 ns (meas/pattern.py: split)
     bench/sae_pin.sp     short read path: reads with sae_tst high (meas/pattern.py: sae_pin)
@@ -561,6 +562,13 @@ NOOPITER = ["* the operating point: straight to gmin stepping, where the direct 
 
 # the macro-sized decks' step cap (macro, march, march_words)
 MACRO_STEP_CAP = "200p"
+# the array split bench's: as the split bench's (bench/split.sp says why). Copies of this
+# deck cut to its first three reads (sf, mismatch sample 1; the 48 cells' mean and least
+# split): a 10 ps cap 128.5 and 99.4 mV, 20 ps 127.3 and 98.0 mV, 200 ps 114.3 and 77.8 mV,
+# method=trap with a 200 or 100 ps cap 105.5 and 54.3, 121.5 and 85.2 mV; newtrunc changed
+# nothing. With a 200 ps cap sense enable came 25-30 ps later and the split fell most
+# in the weakest cells: the loop's gates, not the bitlines, need the short steps
+ARRAY_STEP_CAP = "20p"
 
 
 def control(t_end, saves, wr_file, max_step=None, settings=(), after=()):
@@ -633,6 +641,39 @@ def macro_deck(design, flat):
     # resolved (284.9 and 314.4 ns); at 200 ps they run, and tt moves by under 0.1 %
     # (access 1.5107 against 1.5110 ns, read energy 1.5845 against 1.5833 pJ)
     lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_STEP_CAP)
+    return lines
+
+
+def bitline_nets(bit):
+    """The flattened macro's bitline pair of column `bit`: column 0's joins the drawn core
+    at the top (bl0, blb0), the others sit inside the array."""
+    where = "xdut" if bit == 0 else "xdut.xarr"
+    return f"{where}.bl{bit}", f"{where}.blb{bit}"
+
+
+def array_split_deck(design, flat):
+    seq = P.array_split()
+    bls = [f"v({n})" for b in range(BITS) for n in bitline_nets(b)]
+    saves = ["v(clk)", "v(xdut.sae)"] + bls + [f"v(dout{i})" for i in range(BITS)]
+    check_probes(flat, saves)
+    lines = header("array_split: the split at sense enable of every cell of the whole INVAL macro.",
+                   ["The 16 words read once each at 5 ns after one idle cycle, from contents set",
+                    "at power-up (meas/pattern.py: array_split, word a holding {~a, a, ~a, a}), in",
+                    "the order 0, 15, 1, 14, ... 7, 8. The post step meas/array_split.py takes",
+                    "bl - blb of all 16 columns at sae's 50 % rise in every read, signed by the",
+                    "stored bit, and prints the least of the 256 (split_mv), where it lies, the",
+                    "mean and spread over the array, and the wrong dout bits. The macro is",
+                    "bench/inval_flat.sp, as the macro bench runs it."],
+                   "array_split")
+    lines += [".include bench/inval_flat.sp", ".include sg13g2_stdcell.spice",
+              "Vdd vdd 0 {vdd}   ; the macro's supply",
+              "Vio vddio 0 {vdd}   ; drivers and loads"]
+    lines += sources(seq, [p for p in PIN_NAMES if p in ports(design, TOP)], "array_split")
+    lines += dout_loads([f"dout{i}" for i in range(BITS)])
+    lines += cell_ics(flat, P.array_word, design)
+    lines += [".ic v(xdut.vssa)=0.25   ; as in the macro bench (bench/macro.sp says why)",
+              ".option gmin=1e-11   ; as in the macro bench"]
+    lines += control(seq.t_end, saves, "array_split.txt", max_step=ARRAY_STEP_CAP)
     return lines
 
 
@@ -958,6 +999,7 @@ def decks(root=ROOT):
     out = {"inval_flat.sp": flat_lines,
            "read_path.sp": rp_lines,
            "macro.sp": macro_deck(design, flat),
+           "array_split.sp": array_split_deck(design, flat),
            "standby.sp": standby_deck(design, flat),
            "split.sp": split_deck(design),
            "sae_pin.sp": sae_pin_deck(design),

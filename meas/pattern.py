@@ -101,6 +101,35 @@ def split():
                     period=T_SPLIT, init=column_init({0: 0, 1: 1}))
 
 
+def array_word(addr):
+    """Contents of word `addr` in the array split bench: the nibbles {~a, a, ~a, a}, so that
+    over the 16 words every column holds eight 0s and eight 1s, and words a and 15 - a
+    are each other's complement."""
+    a = addr & 0xF
+    n = a ^ 0xF
+    return (n << 12) | (a << 8) | (n << 4) | a
+
+
+def array_order():
+    """The order in which the array split bench reads the words: 0, 15, 1, 14, ... 7, 8:
+    each word a then its complement 15 - a, so that every second read changes every dout
+    bit and every address line."""
+    out = []
+    for k in range(8):
+        out += [k, 15 - k]
+    return out
+
+
+def array_split():
+    """Every word of the whole macro read once, after one idle cycle, from contents set as
+    initial conditions (array_word): the split at sense enable of every one of the 256
+    cells. Each read follows the idle cycle or a read. At the 5 ns goal period, as the
+    split bench: the bench needs a 20 ps cap on the time step to read the split within
+    about 1 % (bench/gen_decks.py), and its cost goes with the time simulated."""
+    return Sequence([Cycle("-")] + [Cycle("R", a, array_word(a)) for a in array_order()],
+                    period=T_SPLIT)
+
+
 def sae_pin():
     """sae_tst bench on the short read path.
 

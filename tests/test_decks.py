@@ -24,7 +24,8 @@ def test_committed_decks_are_what_the_generator_writes():
 
 
 @pytest.mark.parametrize("deck, seq", [("macro.sp", P.macro()), ("split.sp", P.split()),
-                                       ("sae_pin.sp", P.sae_pin())])
+                                       ("sae_pin.sp", P.sae_pin()),
+                                       ("array_split.sp", P.array_split())])
 def test_clock_edges_are_the_patterns(deck, seq):
     with open(os.path.join(ROOT, "bench", deck)) as f:
         line = next(ln for ln in f if ln.startswith("Vclk "))

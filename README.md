@@ -73,6 +73,8 @@ Runs:
   same circuits.
 - **X**: `make crossings -j 4`, the short benches at six crossings of the ranges outside
   the five corners (bench/crossings.mk), on the same circuits.
+- **A**: `signoff sim signoff/inval.toml array_split --corner sf` (15 mismatch samples),
+  the whole macro reading every word, on the same circuits.
 
 Specification rows (signoff/inval.limits.toml, locked):
 
@@ -82,7 +84,7 @@ Specification rows (signoff/inval.limits.toml, locked):
 | write_read_every_corner: wrong bits, 2 mismatch samples at each of 5 corners | 0 | 0 (all 10 samples) | - | macro | schematic + core | V | met |
 | read_access: clock to the last dout within 10 % of its rail | <= 4.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | V | met |
 | read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | 0.99 (ff) to 2.43 (ss) | macro | schematic + core | V | met |
-| bitline_split: least split at sense enable, 20 samples a corner | >= 80 mV | 94.0 mV (sf, sample 1) | 94.0 to 169.6 | split | schematic + core | V | met |
+| bitline_split: least split at sense enable, 20 samples a corner, two cells of column 0 a sample | >= 80 mV | 94.0 mV (sf, sample 1) | 94.0 to 169.6 | split | schematic + core | V | met on those cells; over all 256 cells the least is 76.1 mV (row bitline_split_array below) |
 | sense_offset_sigma: 30 samples a corner | <= 15 mV | 10.60 mV (tt) | 10.47 to 10.60 | sa_offset | schematic | V | met |
 | read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | 126.2 to 260.1 | snm | schematic | V | met |
 | write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | 262.7 to 557.8 | write | schematic | V | met |
@@ -104,6 +106,7 @@ core):
 
 | row | limit | worst (where) | range | bench | netlist | run | status |
 |---|---|---|---|---|---|---|---|
+| bitline_split_array: the specification's split at sense enable, least over all 256 cells (16 reads, every column), 15 samples at sf | >= 80 mV | 76.1 mV (sample 9: word 4, column 3) | 76.1 to 110.8 | array_split | schematic + core | A | **missed**; listed |
 | split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 13.3 % (ss) | 10.8 to 13.3 | split | schematic + core | V | met |
 | bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.7 % (fs) | 82.7 to 85.1 | split | schematic + core | V | met |
 | input_setup: a, din, en, we, the worse capture and polarity | <= 300 ps | 210.6 ps (ss) | 74.4 to 210.6 | capture | schematic | V | met |
@@ -188,8 +191,8 @@ that failed is on the list of open items, `signoff/pending`.
 | inval_bist (self-test) | rtl/inval_bist.sv; its benches rtl/tb/; flow/ | falling-edge launch (R7), miscompare registered by pairs of bits for setup at slow | bist_rtl, bist_flow, march, march_words | bist_*, march_c_minus, march_every_word |
 | read model | model/ (equations.py, blocks.py) | the plan's split and failure equations, parameters from its own block runs | model | model_split_agreement, model_read_failure |
 
-Other folders: bench/ (one deck a bench; `gen_decks.py` writes macro, split, sae_pin,
-standby, march, march_words and the flattened decks from `meas/pattern.py` and spice/;
+Other folders: bench/ (one deck a bench; `gen_decks.py` writes macro, array_split, split,
+sae_pin, standby, march, march_words and the flattened decks from `meas/pattern.py` and spice/;
 `march_cosim.sv` is the self-test as d_cosim sees it; `gen_shmoo.py` writes the shmoo
 deck), rtl/ and flow/ (the self-test and its flow), model/ (the read model), meas/ (the benches'
 post steps), tests/ (pytest on written cases in `tests/cases/`, planted faults in
@@ -199,7 +202,8 @@ notes/ (design notes and failures), doc/ (the second review's cases, layout pict
 ## Review table
 
 The plan's design review found R1-R24 (R14-R24 from the first circuit's measurements);
-the second review's cases C1-C4 are in `doc/design_review.rst`. Each finding, the test
+the second review's cases C1-C4 are in `doc/design_review.rst`; F1 came from a bench of
+the whole array (notes/failures.md). Each finding, the test
 or run that shows it, and its result (run V unless named; schematic + core for the
 macro, split and sae_pin benches):
 
@@ -208,7 +212,7 @@ macro, split and sae_pin benches):
 | R1 sae held until clk falls; precharge only with WL and sae low | macro bench: every dout toggles in each read, `r1_sae_early` (own row r1_sae_holds); ctrl bench order checks | r1 0; write_read_every_corner 0 wrong bits; ctrl order_errors 0 at every corner (C) |
 | R2 one loop a cycle (`fired` latch) | macro bench `r2_wl_pulse_errors` (own row r2_one_wl_pulse): word lines counted each cycle | r2 0 |
 | R3 isolation while sae or wen; dout_latch open only with sae | macro bench `r3_write_disturb` (own row r3_dout_holds_in_writes) | r3 0 |
-| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split) | met: least 94.0 mV (sf, sample 1) over 100 samples |
+| R4 split >= 80 mV with mismatch | split bench, 20 samples at each of 5 corners (row bitline_split); array_split bench, every cell, 15 samples at sf (row bitline_split_array) | met on the split bench's cells: least 94.0 mV (sf, sample 1) over 100 samples; **missed** over the array: 76.1 mV (A), listed |
 | R5 split about a tenth of VDD | split bench on the mean models, own rows split_ceiling (<= 15 %) and bitline_floor (>= 75 %) | met: the larger read's split 10.8-13.3 % of VDD, the read bitline's floor 82.7-85.1 % (mean models) |
 | R6 model's replica delay over the swing VDD - V_trip | model bench at every corner (row model_split_agreement): C_rbl (VDD - V_trip)/(k I_rep), V_trip from the drawn detector's DC sweep, I_rep averaged over the swing | met: split_error_pct 0.48-3.05 % (V); the planted k = 4 fault moves the model's split by +40.6 % and the transistors' by +39.4 % (notes/model.md) |
 | R7 self-test launches on the falling edge; short bridge delays | bist_flow hold slack with the macro's output delays (0.3 ns setup, 0.2 ns hold); the RTL bench's check that outputs change only with clk low; march at tt through d_cosim with 10 ps bridges, the controller's outputs 250 ps after its clock edge, short of the routed controller's fastest clock-to-output path (0.31 ns to its output buffer at fast Liberty; notes/failures.md) | met: hold 0.143 ns (fast), setup 0.483 ns (slow) (V); march_c_minus passes (Y) |
@@ -233,6 +237,7 @@ macro, split and sae_pin benches):
 | C2 the core checked only as leaf cells | inval_core through DRC, LVS and extraction (signoff/core.toml); its extracted netlist in the macro, split and sae_pin benches | DRC, LVS and extraction pass for the 7 drawn cells and the assembled core; `signoff run signoff/core.toml` ends SIGNOFF PASS |
 | C3 a write after a read with sae_tst high can be lost | sae_pin bench (write after an early read with sae_tst high); macro bench; ctrl bench cycles 3-4 | sae_pin figures at every corner (the write landed); ctrl function_errors 0 (C) |
 | C4 nothing holds the split down | own rows split_ceiling and bitline_floor | met: split_ceiling 10.8-13.3 %, bitline_floor 82.7-85.1 % of VDD |
+| F1 the array's weakest cell: the split bench reads 40 cells a corner, not 256 a sample | array_split bench, own row bitline_split_array (every cell, 15 samples at sf) | **missed**: 76.1 mV (A); listed |
 
 ## Runs
 

@@ -19,7 +19,8 @@ Figures are on the kit's mean models unless a row draws fixed-seed mismatch samp
 
 The project's sign-off is `signoff`: only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. The macro's configuration ends `SIGNOFF OPEN`: one row of the
-specification, read energy, is missed (below, "What stays unmet").
+specification, read energy, is missed, and so is the bitline split over the whole array
+(below, "What stays unmet").
 
 ## Block diagram
 
@@ -115,7 +116,8 @@ draws them, the mismatch samples.
 | march_every_word: the self-test's 2N mode on the transistor macro | pass = 1 | 1 (ss, ff, sf, fs) | RTL + schematic + core | met |
 | read_access | <= 4.0 ns | 2.43 ns (ss) | schematic + core | met |
 | read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | schematic + core | met |
-| bitline_split at sense enable, 20 samples a corner | >= 80 mV | 94.0 mV (sf, sample 1) | schematic + core | met |
+| bitline_split at sense enable, 20 samples a corner, two cells of column 0 a sample | >= 80 mV | 94.0 mV (sf, sample 1) | schematic + core | met on those cells |
+| the same over all 256 cells, 15 samples at sf (own row bitline_split_array, run A) | >= 80 mV | 76.1 mV (sample 9: word 4, column 3) | schematic + core | **missed** |
 | sense_offset_sigma, 30 samples a corner, untrimmed | <= 15 mV | 10.60 mV (tt) | schematic | met |
 | read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | schematic | met |
 | write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | schematic | met |
@@ -214,6 +216,10 @@ tt and the 2N mode at ss, ff, sf and fs (run Y).
 
 ## What stays unmet
 
+- **Bitline split over the whole array**: the least of the 256 cells' splits at sense
+  enable is 76.1 mV at sf (sample 9 of 15, run A) against 80 mV; the cells' read
+  current spreads 11.7-14.4 mV (sigma) of split within a sample (notes/failures.md).
+  Listed in signoff/pending.
 - **Read energy**: 1.58 pJ a read at tt against the 1.0 pJ row, after three recorded
   redesigns (notes/failures.md): ctrl draws 0.72 pJ of it, the charge of sae, iso, pre_n
   and the word line among it. The lines that must swing already sum to about 1.0 pJ at
@@ -238,3 +244,4 @@ tt and the 2N mode at ss, ff, sf and fs (run Y).
   **M**: `make model-curves`, each outside CI; their commands, run times and every point
   in notes/curves.md and notes/model.md.
 - **X**: `make crossings -j 4` (README).
+- **A**: `signoff sim signoff/inval.toml array_split --corner sf`, 15 samples (README).

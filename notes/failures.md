@@ -485,3 +485,22 @@ Run: signoff sim signoff/inval.toml march_words --corner tt (copies of the deck 
 60 ns), signoff sim signoff/inval.toml split --corner tt --samples 0 (copies), rusage all;
 copies of run V's march deck at tt cut to 170-200 ns (ngspice -b, rusage all);
 signoff sim signoff/inval.toml march_words --corner ss, --corner ff; march --corner tt
+
+## array split bench: least split 76.1 mV at sf over the array's 256 cells (limit 80 mV)
+The specification's bitline split row (at least 80 mV, least over corners and mismatch)
+was judged only by the split bench, which reads two cells of column 0 in each of its 20
+samples a corner (40 cells: least 94.0 mV at sf). A bench of the whole macro reading
+every word (bench/array_split.sp, 15 samples at sf; row bitline_split_array) found the
+array's weakest cells below it: least 76.1 mV (sample 9, word 4, column 3), 82.4-110.8 mV
+in the other samples; every bit still read right.
+Cause: within a sample the 256 cells' splits spread 11.7-14.4 mV (sigma) about a mean of
+109.4-146.1 mV, and the least cell lies 2.0-3.5 sigma under its sample's mean; the
+samples' means themselves spread 9.6 mV (the replica cells, the detector and ctrl's
+gates). The plan's window budgets -15 mV for the cell (about -2 sigma of one cell), not
+the weakest of 256 in every sample. The cell's read current carries the spread: an
+access device of 0.20/0.13 um at sf, -40 C, 1.08 V conducts 37.8 uA with 6.3 % sigma at
+a full word line and 13.5 % at 0.75 VDD (200 cells, DC, the kit's mismatch), and a read's
+charge moves partly on the word line's edges.
+Open: listed in signoff/pending.
+Run: signoff sim signoff/inval.toml array_split --corner sf (15 samples); the DC spread
+from a one-off deck of 200 access and pull-down pairs (not kept)
