@@ -1,7 +1,8 @@
 core_det: the trip point of the drawn replica detector
 * The extracted replica_det: rbl swept from 0 to vdd (DC, 1 mV steps). The trip is the
-* first stage's (rbl at 1.2/0.13 um PMOS over 0.2/0.13 um NMOS): rbl where its output d1
-* crosses vdd/2, the point to which the split's replica term is timed (notes/design.md).
+* first stage's (rbl at the 1.40/0.13 um PMOS over the 0.20/0.24 um NMOS): rbl where its
+* output d1 crosses vdd/2, the point to which the split's replica term is timed
+* (notes/design.md).
 * Prints trip_mv and trip_pct_vdd; and chain_trip_pct_vdd, rbl where done itself crosses
 * vdd/2 (d1 a little past the second stage's switching point), for reference.
 * done loads the next stage: the set devices of ctrl's two fired gates, here two kit

@@ -863,11 +863,15 @@ def sae_pin_deck(design):
         extra=["* The amplifier's input offset, which decides a read with no split in silicon, is",
                "* zero on the mean models, where rounding in the simulator then decides, and",
                "* differently in the two early reads (0 or 2 errors as often as 1). A fixed",
-               "* imbalance stands for it: 60 nA drawn from blb while precharge is off, about",
-               "* 0.5 mV by an early sense enable and 1 mV by a normal one (a split of 140 mV and",
-               "* more), the same sign in every read: a read with no split then resolves the",
-               "* same way twice, and a right read stays right (R9).",
-               "Roff xcol.blb 0 20meg"])
+               "* imbalance stands for it, the same sign in every read: about 1.1-1.3 uA drawn",
+               "* from blb while precharge is off, 5.8-11.9 mV of bl - blb by an early sense",
+               "* enable at the five corners (0.5-1.1 sigma of the offset, 10.6 mV), from which",
+               "* the latch nodes regenerate straight on; a right read stays right (the read of 0",
+               "* splits 85-116 mV with it, R9). A smaller one does not decide an early read: at",
+               "* 20 MOhm (0.3-0.4 mV) the two early reads at ff ended apart, and at 2 MOhm",
+               "* (2.9-6.0 mV) the latch nodes still turned against it at tt and ff before they",
+               "* regenerated (notes/failures.md).",
+               "Roff xcol.blb 0 1meg"])
 
 
 # ---------------------------------------------------------------- the march decks

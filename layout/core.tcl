@@ -109,11 +109,13 @@ proc pcon {x y} {
     r m1   [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
 }
 # substrate and well ties: 0.5 um of diffusion (pSD's least area) around one contact, on
-# a rail that gives their Metal1 its area
+# a rail that gives their Metal1 its area; ntap's diffusion is 2e by 2 ey (ey = e unless
+# given)
 proc ptap {x y} { r psd [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
                   r psc [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
                   r m1  [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
-proc ntap {x y {e 0.25}} { r nsd [expr {$x-$e}] [expr {$y-$e}] [expr {$x+$e}] [expr {$y+$e}]
+proc ntap {x y {e 0.25} {ey ""}} { if {$ey eq ""} { set ey $e }
+                  r nsd [expr {$x-$e}] [expr {$y-$ey}] [expr {$x+$e}] [expr {$y+$ey}]
                   r nsc [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
                   r m1  [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
 # a port: a label on metal at (x, y), made a port in the order of the calls
@@ -309,7 +311,11 @@ proc draw_replica_det {{hmin 0}} {
 # strap (+bx/2, drawn by replica_col) and rblb (+bx), which passes over the cell as blb
 # passes over a data cell. The NMOS bodies (port sub) are the substrate, tied in
 # replica_col's tap rows.
-set bx 1.4
+# bx: 1.46 um, the least that keeps the two halves' pull-down sources apart (the check in
+# draw_replica_cell) with the access devices at L = 0.24 um (spice/bitcell.sp); the
+# periphery's bitlines sit at the same +-bx, so the column's lines and its well ties
+# follow it
+set bx 1.46
 proc draw_replica_cell {} {
     global bx cellh ywl
     begin replica_cell
@@ -416,7 +422,9 @@ proc draw_precharge {} {
     r m1 [expr {-$pw + 0.1}] [expr {$ypre - 0.08}] [expr {$pw - 0.1}] [expr {$ypre + 0.08}]
     railh 0
     # well ties on the rail, one beside each line
-    ntap -1.95 0 0.18; ntap 1.95 0 0.18
+    # well ties 0.21 um off the pull-ups' diffusion (at bx) and 0.24 um inside the well:
+    # 0.33 x 0.38 um, Activ's least area
+    ntap -1.99 0 0.165 0.19; ntap 1.99 0 0.165 0.19
     r nwell -$pw -0.5 $pw $h
     lines $h
     pin bl m2 -$bx [expr {$h / 2.0}]
@@ -519,7 +527,8 @@ proc draw_write_driver {} {
     r m1 -0.13 [expr {$ydin - 0.08}] [expr {$pw - 0.1}] [expr {$ydin + 0.08}]
     stub $gl(1) $y1pc $ydin
     railh 0; railh $h
-    ptap -1.3 0; ptap 1.3 0; ntap -1.95 $h 0.18; ntap 1.95 $h 0.18
+    # the well ties on the vdd rail are the precharge's, which shares that rail
+    ptap -1.3 0; ptap 1.3 0; ntap -1.99 $h 0.165 0.19; ntap 1.99 $h 0.165 0.19
     r nwell -$pw [expr {$y3 + [dict get $an dt] + 0.31}] $pw [expr {$h + 0.5}]
     lines $h
     pin bl m2 -$bx [expr {$h / 2.0}]

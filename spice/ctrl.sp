@@ -109,11 +109,11 @@ XRWL rdt adb clk nf rwl vwl vdd vss wl_driver
 Crwl rwl vss 3.3f   ; wire estimate: 16 um of Metal1 across the replica column and ctrl
 * rwl's load made like a data word line's, so that it rises alike: a data word line
 * carries 16 cells, the replica column k = 6 on rwl; the 10 absent cells' two access
-* gates each (0.2/0.13 um) as one dummy NMOS with source and drain at vdd (an access
+* gates each (0.20/0.24 um) as one dummy NMOS with source and drain at vdd (an access
 * device's ends sit at the precharged bitline and, in half the cells, a high storage
 * node, so its channel hardly forms while the word line rises), and their word-line wire
 * (10 x 0.52 fF, as the bitcell's)
-XMrwd vdd rwl vdd vss sg13_lv_nmos w=4.00u l=0.13u ng=2
+XMrwd vdd rwl vdd vss sg13_lv_nmos w=4.00u l=0.24u ng=2
 Crwa rwl vss 5.2f   ; wire estimate: 10 cells' word-line wire, as in spice/bitcell.sp
 
 * ---------------------------------------------------------------- lead chain -> wl_en

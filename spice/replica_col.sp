@@ -7,7 +7,7 @@
 * array source vssa, as the data cells do. Parent: instances only.
 * k sets the split at sense enable with replica_det's first-stage trip, about
 * (VDD - V_trip)/k; ctrl's lead chain cancels the fixed path after the detector
-* (notes/design.md: the replica term is 10.6-14.1 % of VDD, the rest -0.3 to -0.9 %).
+* (notes/design.md: the replica term is 10.2-13.4 % of VDD, the rest +0.1 to -0.7 %).
 .include replica_cell.sp
 .include precharge.sp
 .include write_driver.sp

@@ -67,8 +67,18 @@ def test_lead_chain_copies_at_scale(copy, block, original):
 
 
 def test_rwl_dummy_load_stands_for_the_absent_cells():
-    """rwl's dummy NMOS in ctrl is the two access gates (0.2 um each) of the 16 - k cells
-    that a data word line carries and rwl does not; k is replica_col's active cells."""
+    """rwl's dummy NMOS in ctrl is the two access gates of the 16 - k cells that a data
+    word line carries and rwl does not (the bitcell's access devices' width each, at their
+    length); k is replica_col's active cells."""
     text = (SPICE / "replica_col.sp").read_text()
     k = len(re.findall(r"^Xr\d+ rbl rwl ", text, flags=re.M))
-    assert CTRL["XMrwd"][1] == pytest.approx((16 - k) * 2 * 0.20)
+    _, w_pg, l_pg = devices("bitcell")["XMpg1"]
+    assert CTRL["XMrwd"][1] == pytest.approx((16 - k) * 2 * w_pg)
+    assert CTRL["XMrwd"][2] == pytest.approx(l_pg)
+
+
+@pytest.mark.parametrize("inst", ["XMpg1", "XMpg2", "XMpd1", "XMpd2", "XMpu1", "XMpu2"])
+def test_replica_cell_has_the_bitcells_devices(inst):
+    """spice/replica_cell.sp: the same six devices and sizes as the bitcell, so k replica
+    cells draw rbl as k data cells would draw a bitline."""
+    assert devices("replica_cell")[inst] == devices("bitcell")[inst]

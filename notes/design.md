@@ -6,8 +6,10 @@ computes junction areas (as/ad/ps/pd) from w and ng when they are not given.
 
 ## Floor-plan estimates for wire loads (plain C beside the device they load)
 - Bitcell pitch: 2.6 um along the word line, 2.0 um along the bitline (logic rules).
-- Metal2 and Metal1 wire at 0.2 fF/um. Per cell: 0.4 fF on bl and on blb, 0.52 fF on wl.
-  These capacitors sit in the bitcell (and replica_cell) file, so a drawn cell drops them.
+- Metal2 and Metal1 wire at 0.2 fF/um. Per cell: 0.52 fF on wl; on bl and on blb 0.49
+  fF, taken from the drawn replica cell of the same pitch (signoff/core.toml, core_rbl
+  bench). These capacitors sit in the bitcell's file; the drawn replica cell has none
+  (its wire comes from the extraction).
 - Bitline: 16 cells, about 32 um: 6.4 fF of wire plus 16 drains, precharge, write
   driver and sense-amplifier isolation drains, the sense latch node while iso is low
   (C_q 5.6 fF with its dout latch inputs, AC at tt, iso high) and C_dev (cdev, a kit
@@ -102,24 +104,28 @@ stage at 50 %; the replica term is the read bitline's fall over t_rep from its o
 line's 50 %, as if rwl and the word line rose together; the rest is the split at sense
 enable less that term (the fixed path after the detector's first stage, less rwl's
 lead). Reads of a 0 (row 0) and of a 1 (row 1), each on a fully loaded word line; k = 6
-replica cells, the detector's first PMOS 1.4 um.
+replica cells, the cells' access devices 0.20/0.24 um, the detector's first stage 1.40/0.13
+um PMOS over 0.20/0.24 um NMOS.
 
 | corner | lead (ps) | t_rep (ps) | replica term (% VDD) | rest (% VDD) | split (% VDD) |
 |---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 199-201 | 193-194 | 12.6-12.8 | -0.6 to -0.5 | 12.0-12.2 |
-| ss, 1.08 V, 85 C | 319-324 | 346 | 13.7-14.1 | -0.8 | 12.9-13.3 |
-| ff, 1.32 V, -40 C | 133-136 | 116-117 | 10.6-11.1 | -0.3 | 10.3-10.8 |
-| sf, 1.08 V, -40 C | 252-262 | 264-268 | 12.6-13.6 | -0.9 to -0.8 | 11.8-12.7 |
-| fs, 1.08 V, 85 C | 253-259 | 244-245 | 13.2-13.8 | -0.6 | 12.6-13.2 |
+| tt, 1.20 V, 27 C | 203-205 | 201 | 12.0-12.2 | -0.3 | 11.8-11.9 |
+| ss, 1.08 V, 85 C | 323-328 | 353-354 | 13.1-13.4 | -0.6 | 12.5-12.9 |
+| ff, 1.32 V, -40 C | 136-139 | 121 | 10.2-10.5 | 0.0 to +0.1 | 10.3-10.5 |
+| sf, 1.08 V, -40 C | 255-265 | 258-260 | 11.9-12.8 | -0.7 to -0.6 | 11.2-12.1 |
+| fs, 1.08 V, 85 C | 259-265 | 250-251 | 12.6-13.1 | -0.3 to -0.2 | 12.3-12.8 |
 
-The replica term carries the split: at least 0.126 VDD at the worse skew (sf), 0.106 at
-ff, and the split at the 1.08 V corners is 0.118-0.133 VDD, a mean of 0.123-0.131 VDD
-for each corner's two reads, as the plan asks (first term >= 0.11 VDD at the worse
-skew; the mean 0.12-0.14 VDD at the 1.08 V corners). The rest is slightly negative,
--0.3 to -0.9 % of VDD: rwl's lead is a little longer than the fixed path after the
+The replica term carries the split: at least 0.119 VDD at the worse skew (sf), 0.102 at
+ff. The split at the 1.08 V corners is 0.112-0.129 VDD: the means of each corner's two
+reads are 0.127 (ss), 0.126 (fs) and 0.117 VDD (sf), so sf sits under the plan's 0.12-0.14
+VDD for the mean, while the first term keeps the plan's 0.11 VDD at the worse skew. The
+mean's target stood for the cells' tail (-15 mV for the cell, about -2 sigma); that tail is
+now judged over the whole array (bench/array_split.sp, row bitline_split_array: least
+90.4 mV over 15 samples at sf, notes/failures.md). The rest is slightly negative or nil,
+-0.7 to +0.1 % of VDD: rwl's lead is a little longer than the fixed path after the
 detector, so the word line ends a few picoseconds before the replica's own delay would.
-The bench's own figures at these settings (split_max_pct_vdd 10.8-13.3 %, floor
-82.7-85.1 % of VDD) are the split bench's run on the same tree.
+The bench's own figures at these settings (split_max_pct_vdd 10.5-12.9 %, floor
+82.9-85.3 % of VDD) are the split bench's run on the same tree.
 
 ## Read energy: what the netlist's capacitances give, and what was measured
 Each line that swings in a read, C x swing x VDD at tt (1.2 V). The blocks' loads on

@@ -501,6 +501,49 @@ the weakest of 256 in every sample. The cell's read current carries the spread: 
 access device of 0.20/0.13 um at sf, -40 C, 1.08 V conducts 37.8 uA with 6.3 % sigma at
 a full word line and 13.5 % at 0.75 VDD (200 cells, DC, the kit's mismatch), and a read's
 charge moves partly on the word line's edges.
-Open: listed in signoff/pending.
-Run: signoff sim signoff/inval.toml array_split --corner sf (15 samples); the DC spread
-from a one-off deck of 200 access and pull-down pairs (not kept)
+Fix: the access devices at L = 0.24 um (spice/bitcell.sp, and the replica cell's, whose
+devices are the bitcell's, and ctrl's dummy load on rwl): the same read current (36.7
+against 37.8 uA at sf) with a third less spread (4.3 % sigma at a full word line, 7.5 %
+at 0.75 VDD), since the kit's absolute L mismatch and the halo's pull on Vt weigh less on a
+longer device; off in standby their leakage stays a few pA (gate-source voltage about
+-0.25 V on the raised array source), while a longer pull-down would leak (1.1 nA at
+0.40/0.24 against 0.24 nA, ff, 85 C), so the pull-downs stay at 0.13 um. And the
+detector's first NMOS at L = 0.24 um, for the same spread in its trip, which it also
+lowers by 1.3-2.7 % of VDD, most at sf (the drawn trip 51.3-55.4 % of VDD). The drawn
+core follows: the replica cell's two halves, 0.22 um wider with the longer gates, need the
+bitlines 0.06 um further out (layout/core.tcl, bx 1.46 um), so the precharge's and write
+driver's well ties moved 0.04 um out and became 0.33 x 0.38 um (Activ spacing and area);
+rbl's extracted load fell 0.02 fF a cell, and the bitcell's wire estimate with it (0.49 fF).
+Result: least 90.4 mV at sf over the 15 samples (sample 10, word 15, column 11), the
+cells' spread within a sample 8.6-11.5 mV, the samples' means 113.5-138.2 mV (sigma 7.6).
+On the mean models the split at sense enable moved from 10.8-13.3 to 10.5-12.9 % of VDD
+(sf 11.2-12.1 %: under the plan's 12-14 % at the 1.08 V corners, the window's mean that
+was to cover the cells' tail); read SNM at fs 140.2 mV (126.2 before) and write margin at
+sf 340.5 mV (262.7), worst of 30; standby 1.68 nA a bit and a cell's 0.454 nA, as before.
+Tried: the access devices alone at 0.24 um (bx 1.46): least 86.1 mV over 14 samples (in
+sample 11 the transient's first point did not converge): within a sample 8.4-11.4 mV,
+but the mean-model split fell
+0.6-0.9 % of VDD at every corner (sf 127.8 to 119.4 mV) and the samples' means with it.
+L = 0.30 um (3.8 % and 6.4 % sigma) would need the bitlines another 0.06 um apart; L up to
+0.19 um fits the drawing as it was, at about 9 % sigma at 0.75 VDD.
+Run: signoff sim signoff/inval.toml array_split --corner sf (15 samples), before and
+after; the DC spread from a one-off deck of 200 access and pull-down pairs a corner and
+the detector's trip from a one-off DC sweep (not kept); signoff run signoff/core.toml
+(DRC, LVS, extraction and the drawn blocks' rows)
+
+## sae_pin bench: early_errors = 0 at ff with the longer access devices (row wants 1)
+Cause: the bench's stand-in for the amplifier's offset (60 nA drawn from blb) put
++0.32 and +0.39 mV on bl - blb at the two early reads' sense enable at ff, in the circuit
+before the change as well; the latch nodes, +0.24 mV apart at sae's rise, turned against
+it (-1.3 to -10.5 mV 50 ps later) before they regenerated, so each early read ended by
+how far it had turned: the drawn core's change (its bitlines 0.06 um further out) tipped
+the read of 0 to the right value, and both early reads were right. At 2 MOhm (2.9-6.0 mV)
+the early reads agreed at every corner, but at tt both ended against the stand-in (q - qb
++2.8 mV at sae's rise, -1.9 mV 50 ps later) and at ff one crossed and came back.
+Fix: the stand-in at 1 MOhm (1.1-1.3 uA, 5.8-11.9 mV by an early sense enable, 0.5-1.1
+sigma of the offset): at every corner both early reads regenerate with it from sae's rise
+on and read 1 (early_errors = 1); the reads with sae_tst low stay right (the read of 0
+85-116 mV). At 0.5 MOhm (12-24 mV) the early reads were as decisive and the read of 0 fell
+to 62 mV at ss.
+Run: signoff sim signoff/inval.toml sae_pin --corner tt,ss,ff,sf,fs; copies of its runs
+with iso, q and qb saved and the stand-in at 20, 2, 1 and 0.5 MOhm on blb (and on bl)
