@@ -560,8 +560,15 @@ NOOPITER = ["* the operating point: straight to gmin stepping, where the direct 
             "option noopiter"]
 
 
-# the macro-sized decks' step cap (macro, march, march_words)
+# the macro-sized decks' step cap (march, march_words)
 MACRO_STEP_CAP = "200p"
+# the macro bench's: with a 1 ns cap (10 % faster than none, its figures within 0.2 %) ss
+# sample 1 and sf sample 1 stopped with 'timestep too small' as a read's latches resolved
+# (284.9 and 314.4 ns); a 200 ps cap ran them, but with the cells' access devices at
+# L = 0.24 um tt sample 2 and ss sample 1 stopped so at 204.2 and 314.8 ns (trouble at the
+# a3 capture's clock inverter, as the run at tt, 1.08 V did at 314.4 ns: notes/failures.md);
+# gmin 1e-10 did not run tt sample 2 through, a 100 ps cap runs both (0 errors)
+MACRO_BENCH_CAP = "100p"
 # the array split bench's: as the split bench's (bench/split.sp says why). Copies of this
 # deck cut to its first three reads (sf, mismatch sample 1; the 48 cells' mean and least
 # split): a 10 ps cap 128.5 and 99.4 mV, 20 ps 127.3 and 98.0 mV, 200 ps 114.3 and 77.8 mV,
@@ -605,6 +612,18 @@ def save_lines(vectors, width=90):
 
 # ---------------------------------------------------------------- the decks
 
+def whole_macro(design, flat, seq, name, word_of_row):
+    """What the macro and array split decks share: the flattened macro, its supplies, a
+    source a pin through its kit buffer, the next stage on every dout, and the cells'
+    power-up contents (word_of_row)."""
+    return ([".include bench/inval_flat.sp", ".include sg13g2_stdcell.spice",
+             "Vdd vdd 0 {vdd}   ; the macro's supply alone: it feeds the kinds' branches",
+             "Vio vddio 0 {vdd}   ; drivers and loads"]
+            + sources(seq, [p for p in PIN_NAMES if p in ports(design, TOP)], name)
+            + dout_loads([f"dout{i}" for i in range(BITS)])
+            + cell_ics(flat, word_of_row, design))
+
+
 def macro_deck(design, flat):
     seq = P.macro()
     wls = [f"v(xdut.wl{r})" for r in range(16)]
@@ -620,12 +639,7 @@ def macro_deck(design, flat):
                     "is what the kind draws through its own vdd pins: the bitlines' charge is",
                     "precharge's)."],
                    "macro")
-    lines += [".include bench/inval_flat.sp", ".include sg13g2_stdcell.spice",
-              "Vdd vdd 0 {vdd}   ; the macro's supply alone: it feeds the kinds' branches",
-              "Vio vddio 0 {vdd}   ; drivers and loads"]
-    lines += sources(seq, [p for p in PIN_NAMES if p in ports(design, TOP)], "macro")
-    lines += dout_loads([f"dout{i}" for i in range(BITS)])
-    lines += cell_ics(flat, P.power_up_word, design)
+    lines += whole_macro(design, flat, seq, "macro", P.power_up_word)
     lines += ["* The operating point holds the array source at 0.25 V, near its settled standby",
               "* level (0.24-0.32 V over the corners, spice/array_foot.sp), and lets it go at t = 0:",
               "* left free, that high-impedance node, set by nA of leakage, made the operating point",
@@ -636,11 +650,8 @@ def macro_deck(design, flat):
               "* by their gates and, held only by the default gmin, a run stopped at a clock edge",
               "* with 'timestep too small' (tt sample 2, cycle 12)",
               ".option gmin=1e-11"]
-    # a 200 ps cap on the step: with a 1 ns cap (10 % faster than none, its figures within
-    # 0.2 %) ss sample 1 and sf sample 1 stopped with 'timestep too small' as a read's latches
-    # resolved (284.9 and 314.4 ns); at 200 ps they run, and tt moves by under 0.1 %
-    # (access 1.5107 against 1.5110 ns, read energy 1.5845 against 1.5833 pJ)
-    lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_STEP_CAP)
+    # a 100 ps cap on the step (MACRO_BENCH_CAP says why)
+    lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_BENCH_CAP)
     return lines
 
 
@@ -665,12 +676,7 @@ def array_split_deck(design, flat):
                     "mean and spread over the array, and the wrong dout bits. The macro is",
                     "bench/inval_flat.sp, as the macro bench runs it."],
                    "array_split")
-    lines += [".include bench/inval_flat.sp", ".include sg13g2_stdcell.spice",
-              "Vdd vdd 0 {vdd}   ; the macro's supply",
-              "Vio vddio 0 {vdd}   ; drivers and loads"]
-    lines += sources(seq, [p for p in PIN_NAMES if p in ports(design, TOP)], "array_split")
-    lines += dout_loads([f"dout{i}" for i in range(BITS)])
-    lines += cell_ics(flat, P.array_word, design)
+    lines += whole_macro(design, flat, seq, "array_split", P.array_word)
     lines += [".ic v(xdut.vssa)=0.25   ; as in the macro bench (bench/macro.sp says why)",
               ".option gmin=1e-11   ; as in the macro bench"]
     lines += control(seq.t_end, saves, "array_split.txt", max_step=ARRAY_STEP_CAP)

@@ -31,7 +31,8 @@ import numpy as np
 
 from meas import pattern as P
 from meas.cycles import read_errors, supply, windows
-from meas.wave import WaveError, crossings, env_path, read_wrdata
+from meas.split import one_edge
+from meas.wave import WaveError, env_path, read_wrdata
 
 BITS = 16
 
@@ -47,15 +48,6 @@ NEED = ("time", "v(clk)", "v(xdut.sae)",
         *(f"v(dout{i})" for i in range(BITS)))
 
 
-def sae_rise(t, sae, vdd, start, end, n):
-    """The one 50 % rise of sae inside the read's cycle; anything else is an error."""
-    x = crossings(t, sae, 0.5 * vdd, rising=True)
-    x = x[(x > start) & (x < end)]
-    if len(x) != 1:
-        raise WaveError(f"cycle {n}: sae rose {len(x)} times in the read, not once")
-    return float(x[0])
-
-
 def splits(w, cycles, vdd):
     """[(word, column, split in volts)] for every cell read, in the pattern's order."""
     t = w["time"]
@@ -65,7 +57,7 @@ def splits(w, cycles, vdd):
         if c.op != "R":
             continue
         s, e = wins[n]
-        t_sae = sae_rise(t, w["v(xdut.sae)"], vdd, s, e, n)
+        t_sae = one_edge(t, w["v(xdut.sae)"], vdd, s, e, True, "sae rose", n)
         for b in range(BITS):
             bl, blb = (float(np.interp(t_sae, t, w[k])) for k in bitline_names(b))
             bit = (c.data >> b) & 1

@@ -4,9 +4,10 @@ INVAL is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for the line 
 an industrial image-sensor chip on IHP SG13G2 (sg13_lv devices, one supply of 1.08 to
 1.32 V, -40 to 85 C). A rising clock edge starts a cycle; clock high is the access and
 clock low the precharge. Its read timing comes from a replica bitline: k = 6 replica
-cells discharge a copy of a data bitline, a skewed inverter detects it at about 0.55 VDD,
-and the detector ends the word lines and fires the sense amplifiers, so every read stops
-the bitline at about an eighth of the supply at every corner. The rows' word lines wait
+cells discharge a copy of a data bitline, a skewed inverter detects it at about 0.53 VDD,
+and the detector ends the word lines and fires the sense amplifiers, so that a read
+stops the bitline at about an eighth of the supply after an idle cycle or a read, and
+further in a read right after a write. The rows' word lines wait
 for a chain of copies of the detector-to-sense-enable gates, so the replica's own delay
 hides inside the row decode. In standby an array footer lets the cells' source rise and
 headers cut the wide drivers' leakage. Every block is a hand-written SPICE subcircuit in

@@ -4,11 +4,12 @@ INVAL is a single-port static RAM of 16 words x 16 bits for the line buffer of a
 image-sensor chip, on IHP SG13G2 sg13_lv devices, one supply of 1.08 to 1.32 V, -40 to
 85 C. A rising clock edge starts a cycle: clock high is the access, clock low the
 precharge. Its read is timed by a replica bitline: 6 replica cells discharge a copy of a
-data bitline, a skewed inverter detects it at about 0.55 VDD and ends the word line and
-fires the sense amplifiers, so every read stops its bitlines at about an eighth of the
-supply at every corner. A test pin (sae_tst) hands the sense-enable edge to a tester for
-a margin shmoo. A March C- self-test controller (inval_bist, SystemVerilog on
-sg13g2_stdcell) sits in front of the macro and reports on one pin.
+data bitline, a skewed inverter detects it at about 0.53 VDD and ends the word line and
+fires the sense amplifiers, so that a read stops its bitlines at about an eighth of the
+supply after an idle cycle or a read, and further in a read right after a write. A test
+pin (sae_tst) hands the sense-enable edge to a tester for a margin shmoo. A March C-
+self-test controller (inval_bist, SystemVerilog on sg13g2_stdcell) sits in front of the
+macro and reports on one pin.
 
 Every figure below names its run (at the end of this page) and its netlist:
 **schematic** (the hand-written subcircuits of spice/), **schematic + core** (the

@@ -547,3 +547,40 @@ on and read 1 (early_errors = 1); the reads with sae_tst low stay right (the rea
 to 62 mV at ss.
 Run: signoff sim signoff/inval.toml sae_pin --corner tt,ss,ff,sf,fs; copies of its runs
 with iso, q and qb saved and the stand-in at 20, 2, 1 and 0.5 MOhm on blb (and on bl)
+
+## macro bench: two mismatch samples stopped with "Timestep too small" (access devices at 0.24 um)
+In the first whole sign-off with the longer access devices (.ci/run on a clean clone of
+a19ef24), tt sample 2 and ss sample 1 of write_read_every_corner stopped at 204.2 and
+314.8 ns, in reads (cycles 20 and 31), on "trouble with node xdut.xper.xla3.clkb", the a3
+capture's clock inverter, where the run at tt, 1.08 V had stopped before (above, "macro
+bench at tt, 1.08 V"); the row gave no value. The other 13 runs read every bit right.
+Cause: numerical, as then: the same deck with ngspice's gmin at 1e-10 stopped tt sample 2
+at the same time point.
+Fix: the macro bench's step cap 100 ps (bench/gen_decks.py, MACRO_BENCH_CAP; the march
+decks keep 200 ps): both samples run through with 0 errors (tt sample 2: access
+1.519 ns, read energy 1.587 pJ; ss sample 1: 2.448 ns, 1.267 pJ).
+Run: copies of the two runs' decks (ngspice -b) with the cap at 100 ps and with gmin at
+1e-10; the next whole sign-off
+
+## Documents: the access after an idle cycle, and the split after a write
+Two statements of the README and the datasheet held under fewer conditions than they
+said; no row was missed by either, and no bench was changed or added for them.
+- The read access figure came from the macro bench, whose one idle cycle comes before
+  any read: no read there follows an en = 0 cycle. In that read ctrl's en is aon, which
+  waits for the array footer's gate, so pre_n, rwl, the word line and sae all start later;
+  a one-off measurement on the mean models at ss, with the documented load, on the
+  circuits before the access devices' change (not kept, not repeated since), put the first
+  read after an en = 0 cycle at 2.78 ns against 2.33-2.37 ns for reads after a read or a
+  write (pre_n 1197 ps after the clock against 885 ps). The figure is now given for a read that follows an access, and the
+  slower first read after an en = 0 cycle or standby is said to be outside it.
+- The opening paragraphs said that every read stops its bitlines at about an eighth of
+  the supply at every corner, and the split_ceiling rows stood as met. The split bench
+  reads after an idle cycle and after a read only; a one-off measurement on the mean
+  models (same circuits) split 16.5 % of VDD at tt and 16.8 % at ss in a read right
+  after a write, against 12.0 % and 13.3 % after a read, and 16.9 % at most over a write
+  and read of every word at tt: after a write rwl rises 30-43 ps later while the data
+  word line does not (tt: 536 ps after the clock against 505 ps). The words now say so,
+  and the split_ceiling rows say met after an idle cycle or a read, missed in a read
+  right after a write.
+Run: none for these words; the figures above are from the one-off decks named, and the
+figures in the documents are the benches'.
