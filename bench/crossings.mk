@@ -10,8 +10,9 @@
 # then bench/crossings.py prints each bench's figures at each crossing in one table and
 # the lines where signoff judged a row. The target fails when any run failed (signoff
 # exited non-zero: an ngspice error, a failed measure, or a row missed at that crossing)
-# or printed no figure. The last whole run: 973 s of runs added up, 247 s from the first
-# start to the last end, with make -j 4 (four runs at a time, 2 cores each) on 8 cores.
+# or printed no figure. The last whole run: 1280 s of runs added up, 640 s from the first
+# start to the last end, with make -j 2 (two runs at a time, 2 cores each) on 8 cores
+# shared with other runs.
 
 CROSS_CONFIG   := bench/crossings.toml
 CROSS_OUT      ?= build/crossings
