@@ -567,7 +567,8 @@ MACRO_STEP_CAP = "200p"
 # (284.9 and 314.4 ns); a 200 ps cap ran them, but with the cells' access devices at
 # L = 0.24 um tt sample 2 and ss sample 1 stopped so at 204.2 and 314.8 ns (trouble at the
 # a3 capture's clock inverter, as the run at tt, 1.08 V did at 314.4 ns: notes/failures.md);
-# gmin 1e-10 did not run tt sample 2 through, a 100 ps cap runs both (0 errors)
+# gmin 1e-10 did not run tt sample 2 through, a 100 ps cap ran both (0 errors) but stopped
+# sf sample 1 at 64.5 ns: the deck's abstol (macro_deck) is what runs them all
 MACRO_BENCH_CAP = "100p"
 # the array split bench's: as the split bench's (bench/split.sp says why). Copies of this
 # deck cut to its first three reads (sf, mismatch sample 1; the 48 cells' mean and least
@@ -649,7 +650,14 @@ def macro_deck(design, flat):
               "* off devices (din_latch's b3 and b4, clk_gate's gn) were kicked 0.2 V below ground",
               "* by their gates and, held only by the default gmin, a run stopped at a clock edge",
               "* with 'timestep too small' (tt sample 2, cycle 12)",
-              ".option gmin=1e-11"]
+              ".option gmin=1e-11",
+              "* abstol 100 pA (ngspice's default 1 pA), the devices' current tolerance: with the",
+              "* default, mismatch runs stopped with 'timestep too small' at the a3 capture's",
+              "* clock inverter (in_latch's clkb, steady at 0 V) as a read's sense enable rose,",
+              "* at 64.5 ns in sf sample 1; a 100 or 200 ps step cap, gmin 1e-10, cshunt 10 aF,",
+              "* reltol 2e-3, vntol 10 uV and chgtol 0.1 fC each only moved the stop to another",
+              "* read (notes/failures.md). Node voltages keep their tolerances.",
+              ".option abstol=1e-10"]
     # a 100 ps cap on the step (MACRO_BENCH_CAP says why)
     lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_BENCH_CAP)
     return lines

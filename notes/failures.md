@@ -413,7 +413,8 @@ gmin 1e-10, runs to the end with 0 errors (access 1.9251 and 1.9245 ns, read ene
 and 1.302 pJ: the energy moves 1.3 % with the solver's settings).
 Fix: not made in the committed deck: its 200 ps cap runs all 15 runs of the sign-off (the
 five corners and ten mismatch samples), and a change would have to be shown on all of them
-again. The datasheet gives the 1.08 V point from the 100 ps one-off run and says so.
+again. The datasheet then gave the 1.08 V point from the 100 ps one-off run. The deck
+has changed since (below, "macro bench: mismatch samples stopped").
 Run: signoff sim signoff/inval.toml macro --corner tt --samples 0 --at vdd=1.08 (the
 committed deck, and copies with `tran 200p 333.0n 0 100p` or `.option gmin=1e-10`)
 
@@ -548,19 +549,29 @@ to 62 mV at ss.
 Run: signoff sim signoff/inval.toml sae_pin --corner tt,ss,ff,sf,fs; copies of its runs
 with iso, q and qb saved and the stand-in at 20, 2, 1 and 0.5 MOhm on blb (and on bl)
 
-## macro bench: two mismatch samples stopped with "Timestep too small" (access devices at 0.24 um)
+## macro bench: mismatch samples stopped with "Timestep too small" (access devices at 0.24 um)
 In the first whole sign-off with the longer access devices (.ci/run on a clean clone of
 a19ef24), tt sample 2 and ss sample 1 of write_read_every_corner stopped at 204.2 and
 314.8 ns, in reads (cycles 20 and 31), on "trouble with node xdut.xper.xla3.clkb", the a3
 capture's clock inverter, where the run at tt, 1.08 V had stopped before (above, "macro
 bench at tt, 1.08 V"); the row gave no value. The other 13 runs read every bit right.
-Cause: numerical, as then: the same deck with ngspice's gmin at 1e-10 stopped tt sample 2
-at the same time point.
-Fix: the macro bench's step cap 100 ps (bench/gen_decks.py, MACRO_BENCH_CAP; the march
-decks keep 200 ps): both samples run through with 0 errors (tt sample 2: access
-1.519 ns, read energy 1.587 pJ; ss sample 1: 2.448 ns, 1.267 pJ).
-Run: copies of the two runs' decks (ngspice -b) with the cap at 100 ps and with gmin at
-1e-10; the next whole sign-off
+Cause: numerical. At the stop clk is steady high and clkb steady at 0 V; the capture's
+nodes move by less than 0.2 mV, and the stack node f2a between T2's two off NMOS sits at
+-0.197 V, where clkb's fall kicked it at -40 C (its DC level is +0.05 V: a one-off
+operating point of the two-device stack). Each stop comes about 1.5 ns after a rising
+clock, as sense enable rises; the step falls to 1e-22 s, so Newton fails at any step.
+Tried, each on copies of the runs' decks (ngspice -b): gmin 1e-10 (tt sample 2 stopped at
+the same point); a 100 ps step cap (tt sample 2 and ss sample 1 ran with 0 errors, but the
+next whole sign-off stopped sf sample 1 at 64.5 ns); on sf sample 1 with the 100 ps cap,
+reltol 2e-3, chgtol 1e-13 and rshunt 1e13 each stopped at 84.5 ns and vntol 1e-5 at 124.5
+ns, while cshunt 1e-16 and abstol 1e-10 ran through; cshunt 1e-17 with the 200 ps cap
+stopped it at 314.4 ns. reltol 1e-4 (a kit note) ran at about a third of the speed.
+Fix: abstol 1e-10 in the macro deck (bench/gen_decks.py, macro_deck), with the 100 ps cap:
+the devices' current tolerance, 100 pA against the mA of a read; node voltages keep their
+tolerances, and no capacitance is added.
+Run: copies of the runs' decks as above; signoff sim signoff/inval.toml macro --corner
+tt,ss,ff,sf,fs -j 8 (all 15 runs with 0 errors; tt 1.51988 ns and 1.5878 pJ against
+1.51988 ns and 1.5873 pJ without abstol); the next whole sign-off
 
 ## Documents: the access after an idle cycle, and the split after a write
 Two statements of the README and the datasheet held under fewer conditions than they
