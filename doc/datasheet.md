@@ -20,8 +20,7 @@ Figures are on the kit's mean models unless a row draws fixed-seed mismatch samp
 
 The project's sign-off is `signoff`: only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. The macro's configuration ends `SIGNOFF OPEN`: one row of the
-specification, read energy, is missed, and so is the bitline split over the whole array
-(below, "What stays unmet").
+specification, read energy, is missed (below, "What stays unmet").
 
 ## Block diagram
 
@@ -82,17 +81,15 @@ precharge while clk is low; the self-test launches a, din, en, we on the falling
 
 | parameter | limit (specification) | figure | where | netlist | run |
 |---|---|---|---|---|---|
-| clock period | >= 10 ns (plan) | all benches at 10 ns; the split bench's reads at 5 ns | - | - | - |
-| read access, clk to the last dout within 10 % of its rail, into an sg13g2 flip-flop D input and 10 fF | <= 4.0 ns (stretch 3.0) | 2.43 ns worst | ss | schematic + core | V |
-| setup of a, din, en, we to clk (own row, plan budget) | <= 300 ps | 210.6 ps worst | ss | schematic | V |
-| hold of a, din, en, we after clk (own row, plan budget) | <= 200 ps | 82.8 ps worst | ss | schematic | V |
+| clock period | >= 10 ns (plan) | all benches at 10 ns; the split and array split benches' reads at 5 ns | - | - | - |
+| read access, clk to the last dout within 10 % of its rail, into an sg13g2 flip-flop D input and 10 fF | <= 4.0 ns (stretch 3.0) | 2.43 ns (ss), for a read that follows an access. The first read after an en = 0 cycle or after standby waits for the array footer and is slower. It is not in this figure. | ss | schematic + core | Z |
+| setup of a, din, en, we to clk (own row, plan budget) | <= 300 ps | 210.6 ps worst | ss | schematic | Z |
+| hold of a, din, en, we after clk (own row, plan budget) | <= 200 ps | 82.8 ps worst | ss | schematic | Z |
 | earliest sae_tst edge after clk that still reads right, at the pins | - | 547 ps (1.08 V), 405 ps (1.20 V), 313 ps (1.32 V) | tt | schematic + core | S |
 
-Access against supply at tt: 1.511 ns at 1.20 V, 1.248 ns at 1.32 V (run K, the
-committed macro deck); at 1.08 V the committed deck stopped numerically before its last
-reads (ngspice "timestep too small", notes/failures.md), and a one-off copy of it with a
-100 ps step cap gave 1.925 ns with 0 errors (not in the picture below, which draws the
-committed deck's runs only). ss at 1.08 V is the corner row's 2.43 ns (run V).
+Access against supply at tt (run K, the macro deck, a read that follows an access): 1.929
+ns at 1.08 V, 1.520 ns at 1.20 V, 1.261 ns at 1.32 V. ss at 1.08 V is the corner row's
+2.43 ns (run Z).
 
 ![access against supply](access_vdd.png)
 
@@ -106,7 +103,7 @@ against transistors): every row met (run X).
 
 ## Characterisation: the specification's rows
 
-Run V for every row unless named. "Worst" is over the five corners and, where the row
+Run Z for every row unless named. "Worst" is over the five corners and, where the row
 draws them, the mismatch samples.
 
 | row | limit | worst (where) | netlist | status |
@@ -115,60 +112,60 @@ draws them, the mismatch samples.
 | write_read_every_corner: the same with 2 mismatch samples a corner | 0 | 0 (10 samples) | schematic + core | met |
 | march_c_minus: the self-test's full March C- on the transistor macro (d_cosim) | pass = 1 | 1 (tt) | RTL + schematic + core | met |
 | march_every_word: the self-test's 2N mode on the transistor macro | pass = 1 | 1 (ss, ff, sf, fs) | RTL + schematic + core | met |
-| read_access | <= 4.0 ns | 2.43 ns (ss) | schematic + core | met |
-| read_access_stretch | <= 3.0 ns | 2.43 ns (ss) | schematic + core | met |
-| bitline_split at sense enable, 20 samples a corner, two cells of column 0 a sample | >= 80 mV | 94.0 mV (sf, sample 1) | schematic + core | met on those cells |
-| the same over all 256 cells, 15 samples at sf (own row bitline_split_array, run A) | >= 80 mV | 76.1 mV (sample 9: word 4, column 3) | schematic + core | **missed** |
+| read_access | <= 4.0 ns | 2.43 ns (ss), for a read that follows an access. The first read after an en = 0 cycle or after standby waits for the array footer and is slower. It is not in this figure. | schematic + core | met |
+| read_access_stretch | <= 3.0 ns | 2.43 ns (ss), for a read that follows an access. The first read after an en = 0 cycle or after standby waits for the array footer and is slower. It is not in this figure. | schematic + core | met |
+| bitline_split at sense enable, least over corners and mismatch | >= 80 mV | 90.4 mV (sf, sample 10: word 15, column 11), the least over all 256 cells in each of 15 samples at sf (own row bitline_split_array); the locked row's bench, two cells of column 0 in 20 samples a corner, 96.2 mV (sf, sample 1) | schematic + core | met |
 | sense_offset_sigma, 30 samples a corner, untrimmed | <= 15 mV | 10.60 mV (tt) | schematic | met |
-| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 126.2 mV (fs, sample 20) | schematic | met |
-| write_margin, worst of 30 samples | >= 200 mV | 262.7 mV (sf, sample 7) | schematic | met |
+| read_snm at 1.08 V, worst of 30 samples | >= 100 mV | 140.2 mV (fs, sample 20) | schematic | met |
+| write_margin, worst of 30 samples | >= 200 mV | 340.5 mV (sf, sample 7) | schematic | met |
 | standby_leakage at ff, 1.32 V, 85 C | <= 2 nA a bit | 1.68 nA a bit | schematic + core | met |
-| read_energy at tt, 1.2 V, 27 C, self-test excluded | <= 1.0 pJ | 1.58 pJ | schematic + core | **missed** |
+| read_energy at tt, 1.2 V, 27 C, self-test excluded | <= 1.0 pJ | 1.59 pJ | schematic + core | **missed** |
 | sense_enable_pin_early: wrong bits with sae_tst held high | >= 1 | 1 (every corner) | schematic + core | met |
-| model_split_agreement: model split at sense enable against the transistors | <= 15 % | 3.05 % (ff) | model against schematic + core | met |
-| model_read_failure at ss, 1.08 V (stretch) | <= 1e-6 a bit | 4.6e-23 | model | met |
+| model_split_agreement: model split at sense enable against the transistors | <= 15 % | 2.31 % (ff) | model against schematic + core | met |
+| model_read_failure at ss, 1.08 V (stretch) | <= 1e-6 a bit | 1.0e-26 | model | met |
 | bist_bench: failed checks of the self-test's Icarus bench | 0 | 0 | RTL | met |
 | bist_reset: outputs unknown after reset | 0 | 0 | RTL | met |
 | bist_route: routing violations | 0 | 0 | flow | met |
 | bist_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.483 ns (slow) | flow | met |
 | bist_hold_slack, the same | >= 0 ns | 0.143 ns (fast) | flow | met |
 
-Read energy shares at tt (macro bench, each leaf kind's current, run V): ctrl 0.72,
-precharge (the bitlines' charge) 0.26, dout latches 0.26, the drawn core 0.12, sense
-amplifiers 0.08, the rest 0.14 pJ. Standby shares at ff, 1.32 V, 85 C: bitcells 115 nA,
-ctrl 77, dout latches 43, precharge 39, input captures 39, core 35, din captures 30,
-predecoders 20, word-line drivers 13, the rest 19 (the macro 430 nA, 1.68 nA a bit).
+Read energy shares at tt (macro bench, each leaf kind's current, run Z): ctrl 0.73, dout latches 0.26, precharge 0.26, core 0.12, sense amplifiers 0.08, predecoders 0.05, input captures 0.04, din captures 0.02, word-line drivers 0.02, clock gate 0.01 pJ, summing to the 1.59 pJ read.
+Standby shares at ff, 1.32 V, 85 C: bitcells 115 nA, ctrl 77, dout latches 42, precharge
+39, input captures 39, core 35, din captures 30, predecoders 20, word-line drivers 13,
+the rest 19 (the macro 429 nA, 1.68 nA a bit).
 
-Own rows (the design review's cases and the drawn core), run V:
+Own rows (the design review's cases and the drawn core), run Z:
 
 | row | limit | worst (where) | netlist |
 |---|---|---|---|
-| split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 13.3 % (ss) | schematic + core |
-| bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.7 % (fs) | schematic + core |
+| bitline_split_array: the split at sense enable, least over all 256 cells, 15 samples at sf | >= 80 mV | 90.4 mV (sample 10) | schematic + core |
+| split_ceiling: split at sense enable, mean models, larger read | <= 15 % VDD | 12.9 % (ss); met after an idle cycle or a read, and missed in a read right after a write | schematic + core |
+| bitline_floor: the read bitline's lowest level | >= 75 % VDD | 82.9 % (fs) | schematic + core |
 | hold_snm_standby: hold SNM on the raised array source, worst of 30 | >= 100 mV | 292.3 mV (sf) | schematic |
-| cell_standby_leakage: a cell with its bitlines, ff, 1.32 V, 85 C | <= 0.6 nA | 0.453 nA | schematic |
-| array_source_drop: the array source in a read | <= 20 mV | 17.6 mV (ff) | schematic |
+| cell_standby_leakage: a cell with its bitlines, ff, 1.32 V, 85 C | <= 0.6 nA | 0.454 nA | schematic |
+| array_source_drop: the array source in a read | <= 20 mV | 15.9 mV (ff) | schematic |
 | r1_sae_holds, r2_one_wl_pulse, r3_dout_holds_in_writes | 0 | 0, 0, 0 (tt) | schematic + core |
 | drawn_sense_offset, detector_trip, replica_load_ratio, precharge_restore, write_time, cdev_match, kicks | README | all met | extracted |
 
 ## Curves
 
 The split at sense enable over the corners (split bench, mean models, each data value:
-146.8 / 144.5 mV at tt, 139.4 / 143.7 at ss, 142.6 / 136.3 at ff, 137.5 / 127.8 at sf,
-142.4 / 136.3 at fs, run K; the least of the 20 mismatch samples a corner, run V: 105.0,
-98.8, 103.6, 94.0 and 100.8 mV):
+142.6 / 141.2 mV at tt, 134.8 / 139.1 at ss, 138.5 / 136.2 at ff, 130.5 / 121.4 at sf,
+138.1 / 133.2 at fs, run K; the least of the 20 mismatch samples a corner, two cells of
+column 0 a sample, run Z: 111.3, 103.9, 113.8, 96.2 and 106.7 mV; over all 256 cells at
+sf, 15 samples, run Z: 90.4 mV, not drawn):
 
 ![split at sense enable over corners](split_corners.png)
 
-The read butterfly at fs, 1.08 V (snm bench, run K): mean models 165.4 mV a lobe; the
-worst of 30 fixed-seed samples, sample 20, 126.2 mV (its other lobe 196.4 mV); the
-samples span 126.2 to 168.1 mV.
+The read butterfly at fs, 1.08 V (snm bench, run K): mean models 173.3 mV a lobe; the
+worst of 30 fixed-seed samples, sample 20, 140.2 mV (its other lobe 201.1 mV); the
+samples span 140.2 to 175.3 mV.
 
 ![read butterfly at fs, 1.08 V](butterfly_fs.png)
 
-Read-failure probability a bit (model, run M): at ss, 85 C, from 3.3e-19 at 1.00 V to
-2.2e-34 at 1.32 V, 4.6e-23 at 1.08 V; against the development time at ss 1.08 V, 1e-6 is
-reached at t_se = 87 ps, 0.42 of the replica's own 208 ps. The model draws the cell
+Read-failure probability a bit (model, run M): at ss, 85 C, from 1.4e-22 at 1.00 V to
+1.9e-38 at 1.32 V, 1.0e-26 at 1.08 V; against the development time at ss 1.08 V, 1e-6 is
+reached at t_se = 91 ps, 0.41 of the replica's own 220 ps. The model draws the cell
 current and the amplifier's offset (both Gaussian, from threshold sensitivities times the
 kit's Pelgrom terms) and leaves out the replica's and the detector's own mismatch: rates
 far below 1e-9 are the model's arithmetic, not a measured tail (notes/model.md).
@@ -179,10 +176,10 @@ far below 1e-9 are the model's arithmetic, not a measured tail (notes/model.md).
 The sae_tst shmoo against supply at tt, ss and ff (run S; bench/shmoo.sp, mean models,
 a read of 0 and of 1 with the same history, the edge swept after clk): the earliest
 passing edge is 547 ps at 1.08 V, 405 ps at 1.20 V and 313 ps at 1.32 V at tt, while the
-replica alone fires sense enable at 1262, 990 and 815 ps; at ss 545 ps (1.20 V) and
+replica alone fires sense enable at 1267, 1002 and 830 ps; at ss 545 ps (1.20 V) and
 401 ps (1.32 V), and at 1.08 V no edge of the grid before the replica's own sense enable
-(1605 ps) passes (the grid has no point between 541 and 1941 ps); at ff 455, 314 and
-266 ps. At the earliest passing edge the split is only 2-66 mV: with the amplifier's
+(1620 ps) passes (the grid has no point between 541 and 1941 ps); at ff 404, 314 and
+266 ps. At the earliest passing edge the split is only 3-52 mV: with the amplifier's
 offset (sigma 10.6 mV) a part needs a later edge (notes/curves.md).
 
 ![sae_tst shmoo](shmoo.png)
@@ -213,36 +210,31 @@ about 3,600 um2 of cells; no routing violation, setup slack 0.483 ns (slow), hol
 dout at 4.0 ns. On the transistor macro through ngspice's d_cosim (Icarus, 10 ps
 bridges, the controller's outputs 250 ps after its clock edge, short of the routed
 controller's fastest path, 0.31 ns to its output buffer): the full March C- passes at
-tt and the 2N mode at ss, ff, sf and fs (run Y).
+tt and the 2N mode at ss, ff, sf and fs (run Z).
 
 ## What stays unmet
 
-- **Bitline split over the whole array**: the least of the 256 cells' splits at sense
-  enable is 76.1 mV at sf (sample 9 of 15, run A) against 80 mV; the cells' read
-  current spreads 11.7-14.4 mV (sigma) of split within a sample (notes/failures.md).
-  Listed in signoff/pending.
-- **Read energy**: 1.58 pJ a read at tt against the 1.0 pJ row, after three recorded
-  redesigns (notes/failures.md): ctrl draws 0.72 pJ of it, the charge of sae, iso, pre_n
-  and the word line among it. The lines that must swing already sum to about 1.0 pJ at
-  the present blocks' capacitances (sae alone 118 fF: the amplifiers' tails and the dout
-  latches' input inverters), so the limit needs the sense amplifier, dout latch and ctrl
-  redesigned together (notes/design.md). Listed in signoff/pending.
+- **Read energy**: 1.59 pJ a read at tt against the 1.0 pJ row, after three recorded
+  redesigns (notes/failures.md): ctrl draws 0.73 pJ of it, the charge of sae, iso,
+  pre_n and the word line among it. The lines that must swing already sum to about 1.0 pJ
+  at the present blocks' capacitances (sae alone 118 fF: the amplifiers' tails and the
+  dout latches' input inverters), so the limit needs the sense amplifier, dout latch and
+  ctrl redesigned together (notes/design.md). Listed in signoff/pending.
+- **The split in a read right after a write**: the split bench reads after an idle cycle
+  and after a read only; in a read right after a write the bitlines split further, past
+  split_ceiling's 15 % of VDD (notes/failures.md). Listed in signoff/pending
+  (split_after_write).
 - **The check's run time**: the whole check misses the specification's 30-minute aim
-  (44.5 minutes, run Y) and the plan's CPU budget by about 2 % (about 297 CPU-minutes
-  against 291; README, runs table); listed in signoff/pending (bench_time).
-- Not run: access at tt 1.08 V (the run stopped numerically).
+  (95 minutes, run Z) and the plan's CPU budget (675 CPU-minutes of user time, its runs about 689, against 291;
+  README, runs table); listed in signoff/pending (bench_time).
 
 ## Runs
 
-- **V**: `.ci/run` (pytest, the drawn core, `signoff run signoff/core.toml`, `signoff run
-  signoff/inval.toml`) on a clean clone of commit adfe169 with an empty HOME, 8 cores:
-  3892 s, `SIGNOFF PASS` for the drawn core's configuration and `SIGNOFF OPEN` for the
-  macro's (read energy, listed).
-- **Y**: the same on commit 1ed1439 (the march decks' solver settings and d_cosim's delay
-  changed, no circuit): 2668 s, the same verdicts and every value of V again (628
-  compared); the march rows' figures and the run times in the README are Y's.
+- **Z**: `.ci/run` (pytest, the drawn core, `signoff run signoff/core.toml`, `signoff run
+  signoff/inval.toml`) on a clean clone of commit 405c830 with an empty HOME, 8 cores: 5699
+  s, `SIGNOFF PASS` for the drawn core's configuration and `SIGNOFF OPEN` for the macro's
+  (read energy, listed). Every figure of the rows above is Z's.
 - **K**: `make curves` (doc/curves.py: butterfly, access, split), **S**: `make shmoo`,
-  **M**: `make model-curves`, each outside CI; their commands, run times and every point
-  in notes/curves.md and notes/model.md.
-- **X**: `make crossings -j 4` (README).
-- **A**: `signoff sim signoff/inval.toml array_split --corner sf`, 15 samples (README).
+  **M**: `make model-curves`, each outside CI on the same circuits; their commands, run
+  times and every point in notes/curves.md and notes/model.md.
+- **X**: `make crossings -j 2` (README).

@@ -2,30 +2,26 @@
 
 Four PNGs in doc/, all drawn by `doc/curves.py` from the run folders below (under
 build/curves/, not committed). Each run is `signoff sim signoff/inval.toml BENCH ...
---out build/curves/FOLDER` on one thread a run, at most two side by side, on the
-schematic leaf cells with the drawn core's extracted netlist in the split, macro and
-shmoo benches. The runs are from 25 Dec 2026, on the sources as they stood then, but
-shmoo_ss and shmoo_ff, from 26 Dec on the same circuits; the shmoo deck has changed in
-its comments only (bench/gen_shmoo.py's header lines) since shmoo_tt. doc/shmoo.png was
-drawn again on 26 Dec with the three corners, and doc/curves.py now writes its PNGs with
-at most 128 colours (the other PNGs were drawn before that and are not redrawn).
-The `layout` step of `make shmoo` and `make curves` was not rerun: the runs read the
-drawn core already in build/layout/.
+--out build/curves/FOLDER`, on the schematic leaf cells with the drawn core's extracted
+netlist in the split, macro and shmoo benches, the cells' access devices at 0.20/0.24
+um. The runs are from 26 Dec 2026, on the circuits of run Z (README), made side by side
+(the shmoo corners one after the other at -j 2, beside `make model-curves` and `make
+crossings`; the macro at -j 3, made again beside a whole macro bench, section 3), so their
+times are those of a shared machine.
+The `layout` step of `make shmoo` and `make curves` was run once before them: the runs
+read the drawn core in build/layout/. The PNGs: `python3 doc/curves.py shmoo butterfly
+access split` (exit 0), then access and split again (exit 0): access from the macro runs
+made again, split with run Z's values.csv for the mismatch samples.
 
-| figure | run (folder) | command | runs | CPU time |
+| figure | run (folder) | command | runs | time summed (wall) |
 |---|---|---|---|---|
-| doc/shmoo.png | shmoo_tt | `shmoo --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 1` | 3 decks x 8 transients | 927 s (38.6 s a transient) |
-| | shmoo_ss | `shmoo --corner ss --samples 0 --at vdd=1.08,1.2,1.32 -j 2` (26 Dec) | 3 decks x 8 transients | 860 s |
-| | shmoo_ff | `shmoo --corner ff --samples 0 --at vdd=1.08,1.2,1.32 -j 2` (26 Dec) | 3 decks x 8 transients | 963 s |
-| doc/butterfly_fs.png | snm_fs_mean | `snm --corner fs --at vdd=1.08 --samples 0 -j 2` | 1 | 1.3 s |
-| | snm_fs | `snm --corner fs --at vdd=1.08 --samples 30 -j 2` | 30 | 11 s |
-| doc/split_corners.png | split | `split --corner tt,ss,ff,sf,fs --samples 0 -j 2` | 5 | 160 s (94 s wall) |
-| doc/access_vdd.png | macro_tt | `macro --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 1` | 3 (one stopped) | 1593 s (26.6 min wall) |
-
-The PNGs: `python3 doc/curves.py shmoo butterfly split` (exit 0) and
-`python3 doc/curves.py access` (exit 1: the 1.08 V run gave no figure, below).
-Besides these, the shmoo's development took about 7 CPU-minutes (five short runs of the
-deck at tt; the step check below is one of them). About 52 CPU-minutes in all.
+| doc/shmoo.png | shmoo_tt | `shmoo --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 2` | 3 decks x 8 transients | 1490 s (956 s) |
+| | shmoo_ss | `shmoo --corner ss --samples 0 --at vdd=1.08,1.2,1.32 -j 2` | 3 decks x 8 transients | 1236 s (807 s) |
+| | shmoo_ff | `shmoo --corner ff --samples 0 --at vdd=1.08,1.2,1.32 -j 2` | 3 decks x 8 transients | 1217 s (797 s) |
+| doc/butterfly_fs.png | snm_fs_mean | `snm --corner fs --at vdd=1.08 --samples 0 -j 1` | 1 | 1 s |
+| | snm_fs | `snm --corner fs --at vdd=1.08 --samples 30 -j 1` | 30 | 77 s (40 s) |
+| doc/split_corners.png | split | `split --corner tt,ss,ff,sf,fs --samples 0 -j 1` | 5 | 574 s (321 s) |
+| doc/access_vdd.png | macro_tt | `macro --corner tt --samples 0 --at vdd=1.08,1.2,1.32 -j 3` (again after the macro deck's abstol, below) | 3 | 3004 s (1048 s) |
 
 ## 1. sae_tst shmoo (doc/shmoo.png; bench/shmoo.sp, meas/shmoo.py)
 
@@ -49,58 +45,56 @@ the smaller of the two reads' bitline splits at sae's rise, mV. P pass, F fail.
 | delay ps | split mV | | delay ps | split mV | | delay ps | split mV | |
 | 149 | -0.6 | F | 154 | -0.4 | F | 162 | -0.4 | F |
 | 246 | -0.6 | F | 256 | -0.4 | F | 265 | -0.3 | F |
-| 297 | -0.6 | F | 308 | -0.4 | F | 313 | 4.0 | P |
-| 347 | -0.5 | F | 354 | -0.4 | F | 364 | 95.3 | P |
-| 397 | -0.5 | F | 405 | 20.2 | P | 416 | 130.4 | P |
-| 447 | -0.5 | F | 457 | 96.3 | P | 465 | 145.8 | P |
-| 547 | 35.2 | P | 559 | 147.1 | P | 561 | 152.2 | P |
-| 1947 | 129.5 | P | 1955 | 140.3 | P | 1961 | 139.3 | P |
+| 297 | -0.6 | F | 308 | -0.4 | F | 313 | 5.2 | P |
+| 347 | -0.5 | F | 354 | -0.4 | F | 364 | 79.2 | P |
+| 397 | -0.5 | F | 405 | 20.3 | P | 416 | 125.7 | P |
+| 447 | -0.5 | F | 457 | 84.5 | P | 465 | 142.0 | P |
+| 547 | 32.7 | P | 559 | 140.3 | P | 561 | 150.8 | P |
+| 1947 | 124.2 | P | 1955 | 135.0 | P | 1961 | 140.1 | P |
 
 | supply (tt) | earliest passing edge | latest failing edge | sae by the replica (natural) | split at the earliest edge |
 |---|---|---|---|---|
-| 1.08 V | 547 ps | 447 ps | 1262 ps | 35.2 mV |
-| 1.20 V | 405 ps | 354 ps | 990 ps | 20.2 mV |
-| 1.32 V | 313 ps | 265 ps | 815 ps | 4.0 mV |
+| 1.08 V | 547 ps | 447 ps | 1267 ps | 32.7 mV |
+| 1.20 V | 405 ps | 354 ps | 1002 ps | 20.3 mV |
+| 1.32 V | 313 ps | 265 ps | 830 ps | 5.2 mV |
 
 No holes: every delay above the boundary passes. Every failing read had no word line at
-all (its peak 0 % of VDD): sae_tst high in a read also holds ctrl's go low, so an edge
-that arrives before wl_en has risen stops the row, and sense enable fires on the clock's
-copy path (clk_e) at 610-950 ps on no split. Past the boundary the split rises by about
-1.5 mV a ps; sense enable follows the sae_tst edge by about 380 ps at 1.2 V (405 ps edge:
-sae at 788 ps). With the edge at 559 ps (1.2 V) the split at sense enable is larger than
-the replica's own (147 against 140 mV) although sae is 50 ps earlier: the word line then
-ends through go and wl_en rather than through fired. The split at the earliest passing
-edge is small (4 mV at 1.32 V): a part with the amplifier's offset (sigma 10.6 mV, run
-W) needs a later edge; the split column gives where each margin is reached.
+all: sae_tst high in a read also holds ctrl's go low, so an edge that arrives before
+wl_en has risen stops the row, and sense enable fires on the clock's copy path (clk_e) on
+no split. Past the boundary the split rises by about 1.3 mV a ps at 1.2 V (405 to 457
+ps: 20.3 to 84.5 mV). With the edge at 559 ps (1.2 V) the split at sense enable is larger
+than the replica's own (140.3 against 135.0 mV) although sae is earlier: the word line
+then ends through go and wl_en rather than through fired. The split at the earliest
+passing edge is small (5.2 mV at 1.32 V): a part with the amplifier's offset (sigma
+10.6 mV, run Z) needs a later edge; the split column gives where each margin is reached.
 
-Step check (a trial run, the same deck with a 100 ps step cap, tt 1.2 V, tsd 400, 450,
-500 ps): the same pass and fail at each delay as the 50 ps deck, splits 22.3 and 92.2 mV
-against 20.2 and 96.3 mV at 405 and 456 ps, about 2 ps of edge on that slope. The 50 ps
-deck rerun at 1.32 V, tsd 350 ps, gave the same 3.99 and 5.42 mV.
+Step check (a trial run on the circuits before the access devices' change, the same deck
+with a 100 ps step cap, tt 1.2 V, tsd 400, 450, 500 ps): the same pass and fail at each
+delay as the 50 ps deck, the splits within about 2 ps of edge on their slope; not rerun
+on the present circuits.
 
 pytest: tests/test_shmoo.py on tests/cases/shmoo_*/ (known answer, a hole with the two
 reads' splits swapped, a read that never passes, a lost write, a garbled and a truncated
 run, a missing run, an edge off its grid): 11 passed.
 
-At ss and ff (runs shmoo_ss and shmoo_ff, 26 Dec 2026, the same deck and grid, each at
-1.08, 1.2 and 1.32 V; `doc/curves.py shmoo` draws them with tt's):
+At ss and ff (runs shmoo_ss and shmoo_ff, the same deck and grid, each at 1.08, 1.2 and
+1.32 V; `doc/curves.py shmoo` draws them with tt's):
 
 | corner, supply | earliest passing edge | latest failing edge | sae by the replica (natural) | split at the earliest edge |
 |---|---|---|---|---|
-| ss 1.08 V | 1941 ps | 541 ps | 1605 ps | 134.2 mV |
-| ss 1.20 V | 545 ps | 445 ps | 1244 ps | 65.8 mV |
-| ss 1.32 V | 401 ps | 351 ps | 1017 ps | 25.7 mV |
-| ff 1.08 V | 455 ps | 404 ps | 982 ps | 60.6 mV |
-| ff 1.20 V | 314 ps | 265 ps | 778 ps | 1.8 mV |
-| ff 1.32 V | 266 ps | 170 ps | 645 ps | 17.2 mV |
+| ss 1.08 V | 1941 ps | 541 ps | 1620 ps | 130.6 mV |
+| ss 1.20 V | 545 ps | 445 ps | 1272 ps | 51.9 mV |
+| ss 1.32 V | 401 ps | 351 ps | 1048 ps | 20.4 mV |
+| ff 1.08 V | 404 ps | 354 ps | 980 ps | 2.6 mV |
+| ff 1.20 V | 314 ps | 265 ps | 783 ps | 3.4 mV |
+| ff 1.32 V | 266 ps | 170 ps | 652 ps | 18.0 mV |
 
 No holes at either corner. At ss, 1.08 V no edge of the grid before the replica's own
 sense enable passes: the grid has no delay between 541 and 1941 ps, set around tt's
 boundary, so that boundary lies somewhere in those 1.4 ns and is not resolved here; the
 1941 ps read passes on the replica's sense enable. As at tt, the earliest passing edges
-pass on small splits of the mean models (1.8 mV at ff, 1.2 V): a part with the
-amplifier's offset needs a later edge. Run times: ss 566 s wall, 860 s CPU; ff 643 s
-wall, 963 s CPU (-j 2 each, beside other runs).
+pass on small splits of the mean models (2.6 mV at ff, 1.08 V): a part with the
+amplifier's offset needs a later edge.
 
 ## 2. Read butterfly at fs, 1.08 V (doc/butterfly_fs.png)
 
@@ -110,28 +104,28 @@ slope-1 lines as meas/snm.py and stops if their sides differ from meas/snm.py's 
 
 | curve | q = 0 lobe | q = 1 lobe | read SNM |
 |---|---|---|---|
-| mean models | 165.4 mV | 165.4 mV | 165.4 mV |
-| worst of 30: sample 20 | 196.4 mV | 126.2 mV | 126.2 mV |
+| mean models | 173.3 mV | 173.3 mV | 173.3 mV |
+| worst of 30: sample 20 | 201.1 mV | 140.2 mV | 140.2 mV |
 
-The 30 samples: 126.2 to 168.1 mV (sigma 11 mV); the row read_snm (>= 100 mV) met,
-as in run W (126.2 mV, fs sample 20).
+The 30 samples: 140.2 to 175.3 mV; the row read_snm (>= 100 mV) met, as in run Z
+(140.2 mV, fs sample 20).
 
 ## 3. Access against supply (doc/access_vdd.png)
 
 | run | access_ns | read_energy_pj | errors |
 |---|---|---|---|
-| tt 1.08 V | no figure: ngspice stopped, "Timestep too small" at 314.4 ns (of 333), node xdut.xper.xla3.clkb | - | - |
-| tt 1.20 V | 1.511 | 1.585 | 0 |
-| tt 1.32 V | 1.248 | 1.946 | 0 |
+| tt 1.08 V | 1.929 | 1.284 | 0 |
+| tt 1.20 V | 1.520 | 1.588 | 0 |
+| tt 1.32 V | 1.261 | 1.943 | 0 |
 
-The 1.2 V figures equal the macro deck's own comment (1.5107 ns, 1.5845 pJ). The 1.08 V
-run stops in bench/macro.sp (generated by bench/gen_decks.py), whose tran has a 200 ps
-step cap: that deck's comment records ss and sf mismatch samples stopping at 284.9 and
-314.4 ns with a 1 ns cap, repaired by 200 ps; at tt 1.08 V it stops again, in the a3
-capture latch's clock. Rerunning the same deck gives the same stop, so the figure waits
-for that deck; the PNG marks the supply with no figure, and `doc/curves.py access`
-exits 1 until a run gives one. ss at 1.08 V and ff at 1.32 V were not run (about 20
-more CPU-minutes, over the budget); run W has 2.43 ns (ss) and 0.99 ns (ff).
+The macro deck (bench/macro.sp, generated by bench/gen_decks.py) caps the step at 100 ps
+and sets abstol to 100 pA, with which the 1.08 V run, which had stopped at 314.4 ns with
+the 200 ps cap ("Timestep too small" at the a3 capture's clock inverter,
+notes/failures.md), runs to the end. These three runs were made again with the abstol
+deck, side by side with the seven last runs of a whole macro bench (10 runs on 8 cores);
+before it (100 ps cap alone) they gave 1.929, 1.520 and 1.261 ns, 1.284, 1.587 and 1.945
+pJ. The 1.2 V run is the same deck as run Z's tt run. ss at 1.08 V and ff at 1.32 V are
+run Z's corner runs, not drawn here.
 
 ## 4. Split at sense enable over corners (doc/split_corners.png)
 
@@ -140,24 +134,24 @@ Split bench, mean models, each read's bitline split at sae's 50 % rise
 
 | corner | read of a 0 | read of a 1 | split_mv (least) | split_max_pct_vdd |
 |---|---|---|---|---|
-| tt 1.20 V | 146.8 mV | 144.5 mV | 144.5 | 12.24 |
-| ss 1.08 V | 139.4 mV | 143.7 mV | 139.4 | 13.30 |
-| ff 1.32 V | 142.6 mV | 136.3 mV | 136.3 | 10.80 |
-| sf 1.08 V | 137.5 mV | 127.8 mV | 127.8 | 12.73 |
-| fs 1.08 V | 142.4 mV | 136.3 mV | 136.3 | 13.18 |
+| tt 1.20 V | 142.6 mV | 141.2 mV | 141.2 | 11.88 |
+| ss 1.08 V | 134.8 mV | 139.1 mV | 134.8 | 12.88 |
+| ff 1.32 V | 138.5 mV | 136.2 mV | 136.2 | 10.49 |
+| sf 1.08 V | 130.5 mV | 121.4 mV | 121.4 | 12.08 |
+| fs 1.08 V | 138.1 mV | 133.2 mV | 133.2 | 12.78 |
 
 Limit line: 80 mV (bitline_split). The least of the 20 mismatch samples a corner, from
-run V's build/signoff/inval/spec/values.csv (.ci/run on commit adfe169; `doc/curves.py
-split` drew the PNG again with it): tt 105.0, ss 98.8, ff 103.6, sf 94.0, fs 100.8 mV.
+run Z's build/signoff/inval/spec/values.csv: tt 111.3, ss 103.9, ff 113.8, sf 96.2, fs
+106.7 mV. Over the whole array at sf (bitline_split_array, 15 samples) the least is
+90.4 mV; the PNG does not draw it.
 
 ## Seen in the runs (other files)
 
 - Every read-path run (split, shmoo) and macro run logs "Warning: redefinition of
   .subckt wl_driver, ignored": signoff's cells.spice of the run carries wl_driver twice,
   once ahead of ctrl (whose rwl driver is a wl_driver instance) and once as its own
-  cell, the same 13 lines both times (compared in run V's macro run at tt and in a
-  split run at tt); ngspice keeps the first.
-- The shmoo runs at 1.2 and 1.32 V log "singular matrix: check node
-  n.xdl1.xmiqp..." (a dout latch on the read path's load columns) before each
-  operating point; ngspice's gmin stepping then completes, and the split runs do not
-  show it.
+  cell, the same 13 lines both times (compared in a macro run and a split run at tt on
+  the circuits before the access devices' change); ngspice keeps the first.
+- The shmoo runs at all three supplies of tt log "singular matrix: check node ..."
+  (n.xdl1.xmiqp, a dout latch on the read path's load columns; a predecoder PMOS; a row
+  driver's nd) before each operating point; ngspice's gmin stepping then completes.

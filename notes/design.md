@@ -160,13 +160,13 @@ against offset, access and the split. Three recorded attempts (notes/failures.md
 trimmed drivers and the dout latch within the present blocks.
 
 Measured (macro bench, tt, the shares each leaf kind draws from its own supply branch,
-with the extracted core): 1.58 pJ a read: ctrl 0.72, precharge 0.26 (15 columns'
+with the extracted core; run Z in the README): 1.59 pJ a read: ctrl 0.73, precharge 0.26 (15 columns'
 bitlines and the latch nodes restored through the isolation devices), dout_latch 0.26,
 inval_core 0.12 (the replica column, rbl, the detector and column 0's periphery),
 sense_amp 0.08, predecoders 0.05, captures 0.04 (a, en, we) and 0.02 (din), word-line
 drivers 0.02, clock gate 0.01. The difference from the sum above is short-circuit
 current in the wide drivers and the internal nodes of the latches
-and gates, which the sum leaves out. ctrl's 0.72 carries the charge of sae (the dout
+and gates, which the sum leaves out. ctrl's 0.73 carries the charge of sae (the dout
 latches' input inverters included), iso, pre_n, nf, wl_en and, through its header vwl,
 the word line and rwl: about 0.50 pJ of the sum above; the dout latch's internal nodes
 cost about 13 fJ a changing bit beyond its output load.

@@ -61,84 +61,93 @@ which comes before sense enable (R15); the bitline split is flat from there to s
 
 ## Figures (signoff sim signoff/inval.toml model --corner C --samples 0)
 
-Mean models, the drawn core extracted. `signoff sim` runs the corner and, for
-model_read_failure's `at`, the corner at 1.08 V: two equal runs at ss, sf and fs (one
-row here), two supplies at tt and ff. The rows judge split_error_pct at every run
-(largest 3.05 %, ff; limit 15) and pfail_per_bit at ss 1.08 V (4.55e-23; limit 1e-6).
-I_cell, C_bl and t_se are the read of 0's where one column holds one figure.
+Mean models, the drawn core extracted; the cells' access devices at 0.20/0.24 um.
+`signoff sim` runs the corner and, for model_read_failure's `at`, the corner at 1.08 V:
+two equal runs at ss, sf and fs (one row here), two supplies at tt and ff. The rows
+judge split_error_pct at every run (largest 2.31 %, ff; limit 15) and pfail_per_bit at
+ss 1.08 V (1.02e-26; limit 1e-6). I_cell, C_bl and t_se are the read of 0's where one
+column holds one figure. The five corners' figures are run Z's (the README), equal to a
+`signoff sim ... model --corner tt,ss,ff,sf,fs --samples 0` on the same circuits, which
+gave the two 1.08 V rows at tt and ff.
 
 | corner | split_error_pct | split 0 / 1, transistors (mV) | model (mV) | latch 0 / 1, transistors | model | pfail_per_bit |
 |---|---|---|---|---|---|---|
-| tt | 1.92 | 146.8 / 144.5 | 149.7 / 146.3 | 128.2 / 126.1 | 128.9 / 125.7 | 1.69e-28 |
-| tt at 1.08 V | 0.34 | 141.7 / 136.2 | 142.2 / 136.2 | 124.0 / 119.3 | 121.2 / 116.1 | 5.25e-23 |
-| ss | 0.48 | 139.4 / 143.7 | 138.9 / 143.0 | 122.2 / 125.8 | 117.4 / 120.4 | 4.55e-23 |
-| ff | 3.05 | 142.6 / 136.3 | 146.9 / 139.1 | 126.2 / 120.8 | 129.9 / 123.0 | 1.31e-29 |
-| ff at 1.08 V | 0.91 | 142.1 / 123.3 | 143.4 / 124.1 | 125.5 / 109.1 | 125.0 / 108.3 | 3.19e-21 |
-| sf | 1.02 | 137.5 / 127.8 | 136.2 / 126.5 | 123.7 / 114.9 | 119.5 / 111.1 | 6.47e-20 |
-| fs | 2.19 | 142.4 / 136.3 | 145.5 / 138.6 | 122.2 / 117.2 | 122.3 / 116.4 | 5.03e-25 |
+| tt | 1.45 | 142.6 / 141.2 | 144.6 / 141.8 | 123.2 / 121.7 | 125.9 / 123.1 | 2.21e-31 |
+| tt at 1.08 V | 0.38 | 134.8 / 130.3 | 135.0 / 129.8 | 116.7 / 112.8 | 116.8 / 112.1 | 1.04e-25 |
+| ss | 1.35 | 134.8 / 139.1 | 133.5 / 137.2 | 116.9 / 120.4 | 114.5 / 117.3 | 1.02e-26 |
+| ff | 2.31 | 138.5 / 136.2 | 141.7 / 137.0 | 121.1 / 118.9 | 126.2 / 121.9 | 1.10e-31 |
+| ff at 1.08 V | 1.19 | 133.1 / 116.1 | 134.7 / 117.0 | 116.3 / 101.5 | 118.9 / 103.3 | 1.69e-22 |
+| sf | 1.86 | 130.5 / 121.4 | 128.4 / 119.1 | 116.0 / 108.0 | 113.8 / 105.6 | 2.40e-22 |
+| fs | 1.49 | 138.1 / 133.2 | 140.1 / 134.0 | 117.2 / 113.2 | 119.4 / 113.9 | 1.30e-27 |
 
 Parameters at each corner:
 
 | corner | I_cell (uA) | sigma_I (uA) | V_trip (V) | I_rep (uA) | C_bl (fF) | C_c (fF) | C_rbl (fF) | t_rep (ps) | t_se 0 / 1 (ps) | mu_os (mV) | sigma_os (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 60.03 | 2.625 | 0.6751 | 57.13 | 46.22 | 3.27 | 45.84 | 70.2 | 115.2 / 112.4 | -0.057 | 10.01 |
-| tt at 1.08 V | 42.86 | 2.332 | 0.6034 | 40.68 | 46.29 | 3.26 | 44.61 | 87.1 | 153.6 / 146.8 | -0.045 | 10.02 |
-| ss | 32.02 | 1.830 | 0.6042 | 30.44 | 47.98 | 3.19 | 45.92 | 119.7 | 208.3 / 213.9 | -0.026 | 9.89 |
-| ff | 100.29 | 3.491 | 0.7483 | 95.25 | 44.52 | 3.35 | 44.74 | 44.8 | 65.2 / 61.6 | -0.075 | 10.07 |
-| ff at 1.08 V | 55.60 | 2.881 | 0.6011 | 52.61 | 44.65 | 3.35 | 43.06 | 65.3 | 115.2 / 99.4 | -0.057 | 10.09 |
-| sf | 37.56 | 2.354 | 0.6257 | 35.81 | 46.28 | 3.28 | 43.93 | 92.9 | 167.9 / 155.5 | -0.032 | 10.10 |
-| fs | 46.57 | 2.217 | 0.5775 | 43.88 | 46.32 | 3.26 | 45.88 | 87.6 | 144.7 / 137.5 | -0.045 | 9.89 |
+| tt | 53.56 | 1.551 | 0.6536 | 51.11 | 45.92 | 3.26 | 46.30 | 82.5 | 124.0 / 121.3 | -0.057 | 10.01 |
+| tt at 1.08 V | 40.29 | 1.419 | 0.5753 | 38.39 | 45.99 | 3.26 | 45.20 | 99.0 | 154.1 / 147.9 | -0.032 | 10.02 |
+| ss | 29.00 | 1.076 | 0.5754 | 27.67 | 47.68 | 3.19 | 46.16 | 140.3 | 219.5 / 225.1 | -0.026 | 9.89 |
+| ff | 89.99 | 2.084 | 0.7315 | 85.78 | 44.22 | 3.35 | 45.07 | 51.5 | 69.6 / 67.1 | -0.075 | 10.08 |
+| ff at 1.08 V | 54.50 | 1.826 | 0.5725 | 51.87 | 44.35 | 3.34 | 44.00 | 71.7 | 109.6 / 95.0 | -0.057 | 10.09 |
+| sf | 36.58 | 1.458 | 0.5964 | 35.21 | 45.99 | 3.27 | 44.07 | 100.9 | 161.5 / 149.4 | -0.026 | 10.10 |
+| fs | 42.07 | 1.328 | 0.5539 | 39.53 | 46.02 | 3.26 | 45.93 | 101.9 | 153.3 / 146.2 | -0.045 | 9.89 |
+
+sigma_I is a linear threshold sensitivity times the kit's Pelgrom term, 2.9-4.0 % of
+I_cell (a DC draw of 200 cells, which adds the kit's width, length and mobility
+mismatch, gave 4.3 % at sf: spice/bitcell.sp).
 
 sigma_os from the sensitivities is 9.9-10.1 mV; the sa_offset bench's 30 mismatch
-samples gave 10.5-10.6 mV (README, run W). The model leaves out the kit's mobility
+samples gave 10.5-10.6 mV (README, run Z). The model leaves out the kit's mobility
 mismatch (factuo), which the samples draw, and takes each sensitivity as linear; which
 of the two makes the 5 % was not run apart.
 
-Run time: one run of the command, one thread, PSP on ngspice 45: 56-82 s a run (the split circuit's rerun 29-39 s of it), two runs side by side on
-8 shared cores; the plan's budget is 3 minutes a corner.
+Run time: one run of the command, one thread, PSP on ngspice 45: 112-205 s a run in run Z
+(six runs among the sign-off's others on 8 shared cores); the plan's budget is 3 minutes
+a corner.
 
 ## The planted fault (tests/faults/replica_k_4.patch)
 
 k = 4 active replica cells instead of 6 (two cells' word lines on vss; the drawn core
-rebuilt from the patched schematic). On a patched copy at tt, mean models:
-
+rebuilt from the patched schematic). On a patched copy at tt, mean models (`signoff sim
+... model --corner tt` and `split --corner tt,ss` on the copy; k = 6 is run Z):
 
 | | k = 6 | k = 4 (patched) |
 |---|---|---|
-| split at sae, transistors, read of 0 / 1 (mV) | 146.8 / 144.5 | 204.6 / 202.7 |
-| split, model (mV) | 149.7 / 146.3 | 210.5 / 206.6 |
-| split_error_pct | 1.92 | 2.87 |
-| latch split at iso, transistors / model, read of 0 (mV) | 128.2 / 128.9 | 177.0 / 179.4 |
-| replica time C_rbl (VDD - V_trip)/(k I_rep), model / the run's (ps) | 70.2 / 67.3 | 105.3 / 100.7 |
-| t_se, read of 0 (ps) | 115.2 | 162.1 |
-| pfail_per_bit | 1.69e-28 | 1.64e-44 |
+| split at sae, transistors, read of 0 / 1 (mV) | 142.6 / 141.2 | 202.1 / 201.2 |
+| split, model (mV) | 144.6 / 141.8 | 206.8 / 203.6 |
+| split_error_pct | 1.45 | 2.31 |
+| latch split at iso, transistors / model, read of 0 (mV) | 123.2 / 125.9 | 172.9 / 178.1 |
+| replica time C_rbl (VDD - V_trip)/(k I_rep), model / the run's (ps) | 82.5 / 79.2 | 123.7 / 118.3 |
+| t_se, read of 0 (ps) | 124.0 | 177.3 |
+| pfail_per_bit | 2.21e-31 | 2.57e-55 |
 
-The model follows the fault: its split grows by 40.6 % (read of 0), the transistors' by
-39.4 %; the replica time by the 6/4 that k sets. The split bench on the same copy misses
-split_ceiling (17.05 % of VDD at tt, 18.37 % at ss, limit 15), the row the fault entry
+The model follows the fault: its split grows by 43.0 % (read of 0), the transistors' by
+41.8 %; the replica time by the 6/4 that k sets. The split bench on the same copy misses
+split_ceiling (16.84 % of VDD at tt, 18.07 % at ss, limit 15), the row the fault entry
 names; a larger split only lowers the failure rate, so the model's own rows still pass.
 
 ## Curves (make model-curves)
 
 `make model-curves` (model/curves.py) runs the model bench at ss, 85 C over VDD 1.00 to
-1.32 V (eight runs, 252 s with two at a time) and plots doc/pfail_vdd.png and, from
-the 1.08 V run's model_curve.csv, doc/pfail_sense_time.png (P_fail against the
-development time t_se, the replica-timed one marked). It printed:
+1.32 V (eight runs, two at a time, beside other runs: 983 s summed, 492 s from the first start to the last end) and plots doc/pfail_vdd.png
+and, from the 1.08 V run's model_curve.csv, doc/pfail_sense_time.png (P_fail against the
+development time t_se, the replica-timed one marked). It printed (run M):
 
 | VDD (V) | pfail_per_bit | split_error_pct | split 0 / 1, transistors (mV) | latch split 0 / 1, model (mV) | I_cell (uA) | sigma_I (uA) | sigma_os (mV) |
 |---|---|---|---|---|---|---|---|
-| 1.00 | 3.33e-19 | 1.03 | 132.9 / 135.3 | 110.0 / 112.5 | 24.02 | 1.626 | 9.90 |
-| 1.04 | 3.46e-21 | 0.68 | 136.0 / 140.2 | 113.9 / 116.9 | 27.91 | 1.733 | 9.88 |
-| 1.08 | 4.55e-23 | 0.48 | 139.4 / 143.7 | 117.4 / 120.4 | 32.02 | 1.830 | 9.89 |
-| 1.12 | 5.57e-25 | 0.28 | 142.6 / 147.2 | 120.9 / 124.0 | 36.30 | 1.917 | 9.91 |
-| 1.16 | 7.48e-27 | 0.42 | 145.4 / 150.5 | 124.0 / 127.7 | 40.73 | 1.995 | 9.92 |
-| 1.20 | 8.53e-29 | 0.93 | 147.8 / 153.7 | 127.2 / 131.2 | 45.31 | 2.064 | 9.92 |
-| 1.26 | 1.09e-31 | 1.69 | 151.2 / 158.2 | 131.7 / 136.3 | 52.37 | 2.154 | 9.92 |
-| 1.32 | 2.23e-34 | 2.33 | 153.7 / 162.3 | 135.4 / 140.9 | 59.64 | 2.228 | 9.90 |
+| 1.00 | 1.37e-22 | 1.70 | 126.3 / 129.5 | 105.8 / 108.3 | 22.85 | 0.982 | 9.90 |
+| 1.04 | 1.03e-24 | 1.57 | 130.6 / 134.9 | 110.3 / 113.1 | 25.87 | 1.031 | 9.88 |
+| 1.08 | 1.02e-26 | 1.35 | 134.8 / 139.1 | 114.5 / 117.2 | 29.00 | 1.076 | 9.89 |
+| 1.12 | 9.10e-29 | 1.02 | 138.8 / 143.2 | 118.7 / 121.5 | 32.23 | 1.116 | 9.91 |
+| 1.16 | 8.93e-31 | 0.63 | 142.3 / 147.2 | 122.6 / 125.7 | 35.53 | 1.152 | 9.92 |
+| 1.20 | 6.82e-33 | 0.50 | 145.6 / 150.8 | 126.5 / 129.6 | 38.90 | 1.183 | 9.92 |
+| 1.26 | 5.32e-36 | 1.06 | 150.4 / 156.2 | 131.9 / 135.2 | 44.07 | 1.224 | 9.92 |
+| 1.32 | 1.87e-38 | 1.16 | 154.0 / 161.4 | 135.5 / 140.1 | 49.33 | 1.258 | 9.90 |
 
-Against t_se at ss 1.08 V (replica-timed: 208.3 ps for a 0, 213.9 ps for a 1): P_fail
-9.4e-3 at 41.7 ps, 4.1e-7 at 90.2 ps, 2.8e-13 at 138.8 ps, 3.9e-20 at 187.4 ps, 7.5e-27
-at 236.0 ps. The row's 1e-6 is reached at 86.7 ps (interpolated on the log): 0.42 of the replica's timing.
+Against t_se at ss 1.08 V (replica-timed: 219.5 ps for a 0, 225.1 ps for a 1): P_fail
+1.1e-2 at 43.9 ps, 4.1e-7 at 95.1 ps, 6.0e-14 at 146.3 ps, 1.3e-22 at 197.6 ps, 2.1e-32
+at 248.8 ps. The row's 1e-6 is reached at 90.6 ps (interpolated on the log): 0.41 of
+the replica's timing.
 
 ## What the model leaves out
 
