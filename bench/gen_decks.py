@@ -562,13 +562,9 @@ NOOPITER = ["* the operating point: straight to gmin stepping, where the direct 
 
 # the macro-sized decks' step cap (march, march_words)
 MACRO_STEP_CAP = "200p"
-# the macro bench's: with a 1 ns cap (10 % faster than none, its figures within 0.2 %) ss
-# sample 1 and sf sample 1 stopped with 'timestep too small' as a read's latches resolved
-# (284.9 and 314.4 ns); a 200 ps cap ran them, but with the cells' access devices at
-# L = 0.24 um tt sample 2 and ss sample 1 stopped so at 204.2 and 314.8 ns (trouble at the
-# a3 capture's clock inverter, as the run at tt, 1.08 V did at 314.4 ns: notes/failures.md);
-# gmin 1e-10 did not run tt sample 2 through, a 100 ps cap ran both (0 errors) but stopped
-# sf sample 1 at 64.5 ns: the deck's abstol (macro_deck) is what runs them all
+# the macro bench's: 100 ps, with the deck's abstol (macro_deck), runs all 15 runs of the
+# sign-off with 0 errors; with a 200 ps cap mismatch runs stopped with 'timestep too
+# small' as a read's latches resolved (the cases and tries: notes/failures.md)
 MACRO_BENCH_CAP = "100p"
 # the array split bench's: as the split bench's (bench/split.sp says why). Copies of this
 # deck cut to its first three reads (sf, mismatch sample 1; the 48 cells' mean and least
@@ -651,12 +647,11 @@ def macro_deck(design, flat):
               "* by their gates and, held only by the default gmin, a run stopped at a clock edge",
               "* with 'timestep too small' (tt sample 2, cycle 12)",
               ".option gmin=1e-11",
-              "* abstol 100 pA (ngspice's default 1 pA), the devices' current tolerance: with the",
-              "* default, mismatch runs stopped with 'timestep too small' at the a3 capture's",
-              "* clock inverter (in_latch's clkb, steady at 0 V) as a read's sense enable rose,",
-              "* at 64.5 ns in sf sample 1; a 100 or 200 ps step cap, gmin 1e-10, cshunt 10 aF,",
-              "* reltol 2e-3, vntol 10 uV and chgtol 0.1 fC each only moved the stop to another",
-              "* read (notes/failures.md). Node voltages keep their tolerances.",
+              "* abstol 100 pA (ngspice's default 1 pA), the devices' current tolerance, against",
+              "* the mA of a read: with the default, mismatch runs stopped with 'timestep too",
+              "* small' at the a3 capture's clock inverter (in_latch's clkb, steady at 0 V) as a",
+              "* read's sense enable rose (notes/failures.md). Node voltages keep their",
+              "* tolerances, and no capacitance is added.",
               ".option abstol=1e-10"]
     # a 100 ps cap on the step (MACRO_BENCH_CAP says why)
     lines += control(seq.t_end, saves, "macro.txt", max_step=MACRO_BENCH_CAP)
